@@ -1,0 +1,58 @@
+# the whole flow from a fresh clone: make netlists, make tests, make signoff
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG = signoff/harvester.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS = rectifier reference divider detector clamp
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+BENCHES = rf leak pg clamp iq stab startup
+
+.PHONY: all netlists tests typical check signoff synthesis split lock pending $(BENCHES:%=bench-%) clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder, and a memory undo buffer when several run at once
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+$(BENCHES:%=bench-%): bench-%: netlists
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+tests:
+	$(PYTHON) -m pytest -q tests
+
+# the whole chain from the antenna port at the typical corner
+typical: netlists
+	signoff sim $(CONFIG) rf --corner tt
+
+# CI: netlists, tests, then every configuration whole; the pending list is printed either way
+check: netlists tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; exit $$status
+
+# off-chip network: chip impedance from held rf runs at tt, then balun and match together
+synthesis: netlists
+	$(PYTHON) -m harvester.network measure
+	$(PYTHON) -m harvester.network synthesize
+	$(PYTHON) -m harvester.network split
+
+split:
+	$(PYTHON) -m harvester.network split
+
+lock:
+	signoff lock
+
+signoff: netlists
+	for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

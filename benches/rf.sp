@@ -1,0 +1,84 @@
+rf bench: whole chain from the 50 ohm port, storage held for 100 cycles then free for 300
+.param freq=915e6 pin_dbm=-10 vstore=0.9 rload=50e3
+.param period={1/freq}
+.param thold={100*period}
+.param vopen={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
+.csparam freq={freq}
+.csparam pin_dbm={pin_dbm}
+.csparam vstore={vstore}
+.csparam rload={rload}
+.csparam period={period}
+
+.include spice/application.spice
+.include spice/harvester.spice
+
+* antenna port
+vsrc src 0 sin(0 {vopen} {freq})
+rsrc src port_s 50
+vport port_s port 0
+xapp port rfp_s rfn_s application freq={freq}
+
+* chip, trim pins strapped to the mid code, PGOOD into the microcontroller's input
+vpinp rfp_s rfp 0
+vpinn rfn_s rfn 0
+xchip rfp rfn vstore 0 vstore 0 0 pgood harvester
+cmcu pgood 0 5p
+
+* storage pin, reservoir stand-in, load, and the held source with its release switch
+vstorepin vstore out 0
+creservoir out 0 100p
+rload out 0 {rload}
+vhold hold 0 {vstore}
+shold hold out release 0 holdswitch
+vrelease release 0 pwl(0 1 {thold} 1 {thold+period/10} 0)
+.model holdswitch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
+
+* operating state at the start of the held phase
+.ic v(out)={vstore} v(vstore)={vstore}
+.ic v(xchip.xrect.rail1)={vstore/4} v(xchip.xrect.rail2)={vstore/2} v(xchip.xrect.rail3)={3*vstore/4}
+.ic v(xchip.xref.core)=0.5
+
+.control
+save v(src) v(port) i(vport) v(rfp) v(rfn) i(vpinp) i(vpinn) v(out) i(vstorepin) i(vhold)
+let points = 80
+let step = period/points
+let stop = 400*period
+tran $&step $&stop 0 $&step
+linearize v(src) v(port) i(vport) v(rfp) v(rfn) i(vpinp) i(vpinn) v(out) i(vstorepin) i(vhold)
+set run = $curplot
+
+echo "freq = $&freq" > rf.params
+echo "pin_dbm = $&pin_dbm" >> rf.params
+echo "vstore = $&vstore" >> rf.params
+echo "rload = $&rload" >> rf.params
+
+* last 20 cycles of the held phase, then of the free run
+set wr_singlescale
+set wr_vecnames
+foreach window hold free
+  if $window eq hold
+    let last = 100*points
+  else
+    let last = 400*points
+  end
+  let first = last - 20*points
+  set first = $&first
+  set last = $&last
+  setplot new
+  let time = {$run}.time[$first,$last]
+  let v_src = {$run}.v(src)[$first,$last]
+  let v_port = {$run}.v(port)[$first,$last]
+  let i_port = {$run}.i(vport)[$first,$last]
+  let v_rfp = {$run}.v(rfp)[$first,$last]
+  let v_rfn = {$run}.v(rfn)[$first,$last]
+  let i_rfp = {$run}.i(vpinp)[$first,$last]
+  let i_rfn = {$run}.i(vpinn)[$first,$last]
+  let v_store = {$run}.v(out)[$first,$last]
+  let i_store = {$run}.i(vstorepin)[$first,$last]
+  let i_hold = {$run}.i(vhold)[$first,$last]
+  setscale time
+  wrdata rf_{$window}.data v_src v_port i_port v_rfp v_rfn i_rfp i_rfn v_store i_store i_hold
+  setplot $run
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement, synthesis and trim helpers of the dual-band RF harvester."""

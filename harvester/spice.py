@@ -1,0 +1,66 @@
+"""Running ngspice from the command benches: headers, decks and printed figures."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+HOUSEKEEPING = ("reference", "divider", "detector", "clamp")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def environment():
+    """What signoff hands a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def nominal_header(text, temp=27):
+    """The corner's header with its mismatch sections made nominal, at the given temperature."""
+    text = re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text, flags=re.M)
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp}", text, flags=re.M)
+    if count != 1:
+        raise SimulationError(f"header has {count} .temp lines, expected one")
+    return text
+
+
+def header_param(text, name):
+    match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, flags=re.M)
+    return float(match.group(1)) if match else None
+
+
+def run(folder, name, deck):
+    """Writes and runs one deck; returns the figures it printed as name = number."""
+    folder = pathlib.Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exit {result.returncode} on {path}, see {log}")
+    for fatal in ("Timestep too small", "simulation(s) aborted", "Error:", "ERROR"):
+        if fatal in text:
+            raise SimulationError(f"'{fatal}' in {log}")
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def require(figures, *names, log=""):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"no {', '.join(missing)} printed {log}".strip())
+    return [figures[name] for name in names]

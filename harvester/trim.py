@@ -1,0 +1,50 @@
+"""Trim search: the code whose nominal VREF at 27 C puts the rising threshold nearest 1.00 V."""
+
+import pathlib
+
+from harvester import spice
+
+TARGET_RISE = 1.00
+CODES = range(8)
+SUPPLY = 1.0
+
+# the reference's core node started in its on state, so a bench never waits on the start-up
+CORE_IC = 0.5
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in (2, 1, 0)]
+
+
+def strap(code, supply="vstore", ground="0"):
+    return " ".join(supply if bit else ground for bit in bits(code))
+
+
+def search_deck(header, netlist):
+    lines = ["trim search: VREF of every code on nominal models at 27 C", header,
+             f".include {netlist}", f"vstore vstore 0 {SUPPLY}",
+             "xdivider vstore 0 tfall trise tclamp divider"]
+    for code in CODES:
+        lines.append(f"xref{code} vstore 0 {strap(code)} vref{code} pbias{code} ready{code} reference")
+        lines.append(f".ic v(xref{code}.core)={CORE_IC}")
+    lines += [".control", "tran 1u 200u", "let ratio = v(trise)[length(v(trise))-1] / v(vstore)[length(v(vstore))-1]",
+              'echo "ratio = $&ratio"']
+    for code in CODES:
+        lines.append(f"let vref = v(vref{code})[length(v(vref{code}))-1]")
+        lines.append(f'echo "vref{code} = $&vref"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def nearest(rises, target=TARGET_RISE):
+    """Code of the threshold nearest the target; a tie goes to the lower code."""
+    return min(sorted(rises), key=lambda code: (abs(rises[code] - target), code))
+
+
+def search(folder, header_path, netlist):
+    header = spice.nominal_header(pathlib.Path(header_path).read_text())
+    figures = spice.run(folder, "trim", search_deck(header, netlist))
+    names = ["ratio"] + [f"vref{code}" for code in CODES]
+    ratio, *vrefs = spice.require(figures, *names, log=f"by the trim search in {folder}")
+    rises = {code: vref / ratio for code, vref in zip(CODES, vrefs)}
+    return nearest(rises), rises

@@ -1,0 +1,156 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {TCLAMP on the mirror diode side, so the gate rises with VSTORE} -400 -390 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -320 0 0 {name=p1 lab=VSTORE}
+C {devices/iopin.sym} -400 -290 0 0 {name=p2 lab=VSHUNT}
+C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=VSS}
+C {devices/ipin.sym} -400 -230 0 0 {name=p4 lab=VREF}
+C {devices/ipin.sym} -400 -200 0 0 {name=p5 lab=TCLAMP}
+C {devices/ipin.sym} -400 -170 0 0 {name=p6 lab=PBIAS}
+C {devices/ipin.sym} -400 -140 0 0 {name=p7 lab=READY}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=Mtail[2:0]
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -280 0 1 {name=p8 lab=VSTORE}
+C {devices/lab_pin.sym} 20 -220 0 1 {name=p9 lab=tail}
+C {devices/lab_pin.sym} -20 -250 0 0 {name=p10 lab=PBIAS}
+N 20 -250 50 -250 {lab=VSTORE}
+C {devices/lab_pin.sym} 50 -250 0 1 {name=p11 lab=VSTORE}
+T {three bias units, 60 na} -60 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -100 0 0 {name=Mpair1
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 -130 0 1 {name=p12 lab=tail}
+C {devices/lab_pin.sym} -80 -70 0 1 {name=p13 lab=mirror}
+C {devices/lab_pin.sym} -120 -100 0 0 {name=p14 lab=TCLAMP}
+N -80 -100 -50 -100 {lab=VSTORE}
+C {devices/lab_pin.sym} -50 -100 0 1 {name=p15 lab=VSTORE}
+T {4 um2 for offset} -160 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=Mpair2
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -130 0 1 {name=p16 lab=tail}
+C {devices/lab_pin.sym} 120 -70 0 1 {name=p17 lab=gate}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=p18 lab=VREF}
+N 120 -100 150 -100 {lab=VSTORE}
+C {devices/lab_pin.sym} 150 -100 0 1 {name=p19 lab=VSTORE}
+T {matched to Mpair1} 40 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 50 0 0 {name=Mmirror1
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 20 0 1 {name=p20 lab=mirror}
+C {devices/lab_pin.sym} -80 80 0 1 {name=p21 lab=VSS}
+C {devices/lab_pin.sym} -120 50 0 0 {name=p22 lab=mirror}
+N -80 50 -50 50 {lab=VSS}
+C {devices/lab_pin.sym} -50 50 0 1 {name=p23 lab=VSS}
+T {8 um2 for offset, long for gain} -160 95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=Mmirror2
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 20 0 1 {name=p24 lab=gate}
+C {devices/lab_pin.sym} 120 80 0 1 {name=p25 lab=VSS}
+C {devices/lab_pin.sym} 80 50 0 0 {name=p26 lab=mirror}
+N 120 50 150 50 {lab=VSS}
+C {devices/lab_pin.sym} 150 50 0 1 {name=p27 lab=VSS}
+T {matched to Mmirror1} 40 95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 50 0 0 {name=Mshunt
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 370 20 0 1 {name=p28 lab=VSHUNT}
+C {devices/lab_pin.sym} 370 80 0 1 {name=p29 lab=VSS}
+C {devices/lab_pin.sym} 330 50 0 0 {name=p30 lab=gate}
+N 370 50 400 50 {lab=VSS}
+C {devices/lab_pin.sym} 400 50 0 1 {name=p31 lab=VSS}
+T {0.88 ma at 1.32 v slow cold; min l for gate cap and leakage} 290 95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 200 0 0 {name=Mpulldown
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 270 170 0 1 {name=p32 lab=gate}
+C {devices/lab_pin.sym} 270 230 0 1 {name=p33 lab=VSS}
+C {devices/lab_pin.sym} 230 200 0 0 {name=p34 lab=ready_n}
+N 270 200 300 200 {lab=VSS}
+C {devices/lab_pin.sym} 300 200 0 1 {name=p35 lab=VSS}
+T {holds the shunt off until READY} 190 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -250 0 0 {name=Minvp
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -280 0 1 {name=p36 lab=VSTORE}
+C {devices/lab_pin.sym} 520 -220 0 1 {name=p37 lab=ready_n}
+C {devices/lab_pin.sym} 480 -250 0 0 {name=p38 lab=READY}
+N 520 -250 550 -250 {lab=VSTORE}
+C {devices/lab_pin.sym} 550 -250 0 1 {name=p39 lab=VSTORE}
+T {minimum inverter, no static current} 440 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=Minvn
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -130 0 1 {name=p40 lab=ready_n}
+C {devices/lab_pin.sym} 520 -70 0 1 {name=p41 lab=VSS}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=p42 lab=READY}
+N 520 -100 550 -100 {lab=VSS}
+C {devices/lab_pin.sym} 550 -100 0 1 {name=p43 lab=VSS}
+T {minimum inverter} 440 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cwgate
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 170 0 1 {name=p44 lab=gate}
+C {devices/lab_pin.sym} 500 230 0 1 {name=p45 lab=VSS}
+T {shunt gate routing} 440 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 650 200 0 0 {name=Cwtap
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 650 170 0 1 {name=p46 lab=TCLAMP}
+C {devices/lab_pin.sym} 650 230 0 1 {name=p47 lab=VSS}
+T {tap routing from the divider} 590 245 0 0 0.2 0.2 {}

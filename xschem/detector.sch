@@ -1,0 +1,279 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {TRISE compared while PGOOD is low, TFALL once it is high} -600 -480 0 0 0.3 0.3 {}
+T {PGOOD is gated by READY, so it stays low until the reference is valid} -600 -450 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -600 -380 0 0 {name=p1 lab=VSTORE}
+C {devices/iopin.sym} -600 -350 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -600 -320 0 0 {name=p3 lab=VREF}
+C {devices/ipin.sym} -600 -290 0 0 {name=p4 lab=TRISE}
+C {devices/ipin.sym} -600 -260 0 0 {name=p5 lab=TFALL}
+C {devices/ipin.sym} -600 -230 0 0 {name=p6 lab=PBIAS}
+C {devices/ipin.sym} -600 -200 0 0 {name=p7 lab=READY}
+C {devices/opin.sym} -600 -170 0 0 {name=p8 lab=PGOOD}
+
+T {tap select} -400 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 0 0 0 {name=Mselrise
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -340 -30 0 1 {name=l1 lab=TRISE}
+C {devices/lab_pin.sym} -380 0 0 0 {name=l2 lab=pgood_n}
+C {devices/lab_pin.sym} -340 30 0 1 {name=l3 lab=tap}
+C {devices/lab_pin.sym} -340 0 0 1 {name=l4 lab=VSS}
+T {small: drives one gate from a 5 Mohm tap} -320 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 120 0 0 {name=Mselfall
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -340 90 0 1 {name=l5 lab=TFALL}
+C {devices/lab_pin.sym} -380 120 0 0 {name=l6 lab=PGOOD}
+C {devices/lab_pin.sym} -340 150 0 1 {name=l7 lab=tap}
+C {devices/lab_pin.sym} -340 120 0 1 {name=l8 lab=VSS}
+T {same as Mselrise} -320 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -200 60 0 0 {name=Cwtap model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} -200 30 0 1 {name=l9 lab=tap}
+C {devices/lab_pin.sym} -200 90 0 1 {name=l10 lab=VSS}
+T {tap routing} -180 50 0 0 0.2 0.2 {}
+
+T {first stage} 0 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=Mtail[2:0]
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -230 0 1 {name=l11 lab=VSTORE}
+C {devices/lab_pin.sym} 80 -200 0 0 {name=l12 lab=PBIAS}
+C {devices/lab_pin.sym} 120 -170 0 1 {name=l13 lab=tail}
+C {devices/lab_pin.sym} 120 -200 0 1 {name=l14 lab=VSTORE}
+T {three bias units, 60 nA} 160 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -60 0 0 {name=Mpair1
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 40 -90 0 1 {name=l15 lab=tail}
+C {devices/lab_pin.sym} 0 -60 0 0 {name=l16 lab=tap}
+C {devices/lab_pin.sym} 40 -30 0 1 {name=l17 lab=mirror}
+C {devices/lab_pin.sym} 40 -60 0 1 {name=l18 lab=VSTORE}
+T {4 um2 for offset} 60 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=Mpair2
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -90 0 1 {name=l19 lab=tail}
+C {devices/lab_pin.sym} 180 -60 0 0 {name=l20 lab=VREF}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l21 lab=first}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=l22 lab=VSTORE}
+T {matched to Mpair1} 240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 80 0 0 {name=Mmirror1
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 40 50 0 1 {name=l23 lab=mirror}
+C {devices/lab_pin.sym} 0 80 0 0 {name=l24 lab=mirror}
+C {devices/lab_pin.sym} 40 110 0 1 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 40 80 0 1 {name=l26 lab=VSS}
+T {8 um2 for offset, long for gain} 60 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 80 0 0 {name=Mmirror2
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 50 0 1 {name=l27 lab=first}
+C {devices/lab_pin.sym} 180 80 0 0 {name=l28 lab=mirror}
+C {devices/lab_pin.sym} 220 110 0 1 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 220 80 0 1 {name=l30 lab=VSS}
+T {matched to Mmirror1} 240 70 0 0 0.2 0.2 {}
+
+T {second stage} 400 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -200 0 0 {name=Mload
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -230 0 1 {name=l31 lab=VSTORE}
+C {devices/lab_pin.sym} 400 -200 0 0 {name=l32 lab=PBIAS}
+C {devices/lab_pin.sym} 440 -170 0 1 {name=l33 lab=below}
+C {devices/lab_pin.sym} 440 -200 0 1 {name=l34 lab=VSTORE}
+T {one bias unit, 20 nA} 480 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 80 0 0 {name=Mgain
+l=12u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 50 0 1 {name=l35 lab=below}
+C {devices/lab_pin.sym} 400 80 0 0 {name=l36 lab=first}
+C {devices/lab_pin.sym} 440 110 0 1 {name=l37 lab=VSS}
+C {devices/lab_pin.sym} 440 80 0 1 {name=l38 lab=VSS}
+T {1u/12u at 20 nA has the mirror's vgs, so no systematic offset} 480 70 0 0 0.2 0.2 {}
+
+T {READY gating and output} 700 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=Mreadyp
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -230 0 1 {name=l39 lab=VSTORE}
+C {devices/lab_pin.sym} 680 -200 0 0 {name=l40 lab=READY}
+C {devices/lab_pin.sym} 720 -170 0 1 {name=l41 lab=ready_n}
+C {devices/lab_pin.sym} 720 -200 0 1 {name=l42 lab=VSTORE}
+T {minimum inverter} 760 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -80 0 0 {name=Mreadyn
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -110 0 1 {name=l43 lab=ready_n}
+C {devices/lab_pin.sym} 680 -80 0 0 {name=l44 lab=READY}
+C {devices/lab_pin.sym} 720 -50 0 1 {name=l45 lab=VSS}
+C {devices/lab_pin.sym} 720 -80 0 1 {name=l46 lab=VSS}
+T {minimum inverter} 760 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=Mnorp1
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -230 0 1 {name=l47 lab=VSTORE}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l48 lab=ready_n}
+C {devices/lab_pin.sym} 920 -170 0 1 {name=l49 lab=nor}
+C {devices/lab_pin.sym} 920 -200 0 1 {name=l50 lab=VSTORE}
+T {nor: high only when above and READY} 960 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -80 0 0 {name=Mnorp2
+l=0.5u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -110 0 1 {name=l51 lab=nor}
+C {devices/lab_pin.sym} 880 -80 0 0 {name=l52 lab=below}
+C {devices/lab_pin.sym} 920 -50 0 1 {name=l53 lab=pgood_int}
+C {devices/lab_pin.sym} 920 -80 0 1 {name=l54 lab=VSTORE}
+T {l 0.5u: limits crowbar while below slews} 960 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=Mnorn1
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 10 0 1 {name=l55 lab=pgood_int}
+C {devices/lab_pin.sym} 880 40 0 0 {name=l56 lab=below}
+C {devices/lab_pin.sym} 920 70 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 920 40 0 1 {name=l58 lab=VSS}
+T {l 0.5u: limits crowbar while below slews} 960 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=Mnorn2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 130 0 1 {name=l59 lab=pgood_int}
+C {devices/lab_pin.sym} 880 160 0 0 {name=l60 lab=ready_n}
+C {devices/lab_pin.sym} 920 190 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 920 160 0 1 {name=l62 lab=VSS}
+T {holds PGOOD low while READY is low} 960 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=Minvp
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=l63 lab=VSTORE}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l64 lab=pgood_int}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=l65 lab=pgood_n}
+C {devices/lab_pin.sym} 1220 -200 0 1 {name=l66 lab=VSTORE}
+T {minimum inverter} 1260 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -80 0 0 {name=Minvn
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -110 0 1 {name=l67 lab=pgood_n}
+C {devices/lab_pin.sym} 1180 -80 0 0 {name=l68 lab=pgood_int}
+C {devices/lab_pin.sym} 1220 -50 0 1 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 1220 -80 0 1 {name=l70 lab=VSS}
+T {minimum inverter} 1260 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 40 0 0 {name=Mbufp
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 10 0 1 {name=l71 lab=VSTORE}
+C {devices/lab_pin.sym} 1180 40 0 0 {name=l72 lab=pgood_n}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l73 lab=PGOOD}
+C {devices/lab_pin.sym} 1220 40 0 1 {name=l74 lab=VSTORE}
+T {drives the pin and a 5 pF input in under 1 us} 1260 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 160 0 0 {name=Mbufn
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l75 lab=PGOOD}
+C {devices/lab_pin.sym} 1180 160 0 0 {name=l76 lab=pgood_n}
+C {devices/lab_pin.sym} 1220 190 0 1 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 1220 160 0 1 {name=l78 lab=VSS}
+T {half the pmos width} 1260 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 100 0 0 {name=Cwpgood model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1400 70 0 1 {name=l79 lab=PGOOD}
+C {devices/lab_pin.sym} 1400 130 0 1 {name=l80 lab=VSS}
+T {output routing to the pad} 1420 90 0 0 0.2 0.2 {}
