@@ -1,13 +1,17 @@
-rf bench: whole chain from the 50 ohm port, storage held for 100 cycles then free for 300
+rf bench: whole chain from the 50 ohm port, storage held then free for 300 cycles
 .param freq=915e6 pin_dbm=-10 vstore=0.9 rload=50e3
 .param period={1/freq}
-.param thold={100*period}
+* the gate bias settles with a time constant near 110 ns, so the hold lasts 100 cycles or 200 ns
+.param holdcycles={max(100, ceil(200e-9*freq))}
+.param thold={holdcycles*period}
+.param offset={freq < 1.5e9 ? 0.38 : 0.35}
 .param vopen={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 .csparam freq={freq}
 .csparam pin_dbm={pin_dbm}
 .csparam vstore={vstore}
 .csparam rload={rload}
 .csparam period={period}
+.csparam holdcycles={holdcycles}
 
 .include spice/application.spice
 .include spice/harvester.spice
@@ -18,10 +22,10 @@ rsrc src port_s 50
 vport port_s port 0
 xapp port rfp_s rfn_s application freq={freq}
 
-* chip, trim pins strapped to the mid code, PGOOD into the microcontroller's input
+* chip, trim pins strapped to code 3, PGOOD into the microcontroller's input
 vpinp rfp_s rfp 0
 vpinn rfn_s rfn 0
-xchip rfp rfn vstore 0 vstore 0 0 pgood harvester
+xchip rfp rfn vstore 0 0 vstore vstore pgood harvester
 cmcu pgood 0 5p
 
 * storage pin, reservoir stand-in, load, and the held source with its release switch
@@ -36,14 +40,19 @@ vrelease release 0 pwl(0 1 {thold} 1 {thold+period/10} 0)
 * operating state at the start of the held phase
 .ic v(out)={vstore} v(vstore)={vstore}
 .ic v(xchip.xrect.rail1)={vstore/4} v(xchip.xrect.rail2)={vstore/2} v(xchip.xrect.rail3)={3*vstore/4}
-.ic v(xchip.xref.core)=0.5
+.ic v(xchip.xref.core)=0.15
+.ic v(xchip.xrect.gna1)={0+offset} v(xchip.xrect.gnb1)={0+offset} v(xchip.xrect.gpa1)={1*vstore/4-offset} v(xchip.xrect.gpb1)={1*vstore/4-offset}
+.ic v(xchip.xrect.gna2)={1*vstore/4+offset} v(xchip.xrect.gnb2)={1*vstore/4+offset} v(xchip.xrect.gpa2)={2*vstore/4-offset} v(xchip.xrect.gpb2)={2*vstore/4-offset}
+.ic v(xchip.xrect.gna3)={2*vstore/4+offset} v(xchip.xrect.gnb3)={2*vstore/4+offset} v(xchip.xrect.gpa3)={3*vstore/4-offset} v(xchip.xrect.gpb3)={3*vstore/4-offset}
+.ic v(xchip.xrect.gna4)={3*vstore/4+offset} v(xchip.xrect.gnb4)={3*vstore/4+offset} v(xchip.xrect.gpa4)={4*vstore/4-offset} v(xchip.xrect.gpb4)={4*vstore/4-offset}
 
 .control
 save v(src) v(port) i(vport) v(rfp) v(rfn) i(vpinp) i(vpinn) v(out) i(vstorepin) i(vhold)
 let points = 80
 let step = period/points
-let stop = 400*period
+let stop = (holdcycles + 300)*period
 tran $&step $&stop 0 $&step
+rusage totaltime
 linearize v(src) v(port) i(vport) v(rfp) v(rfn) i(vpinp) i(vpinn) v(out) i(vstorepin) i(vhold)
 set run = $curplot
 
@@ -55,12 +64,10 @@ echo "rload = $&rload" >> rf.params
 * last 20 cycles of the held phase, then of the free run
 set wr_singlescale
 set wr_vecnames
+let last_hold = holdcycles*points
+let last_free = (holdcycles + 300)*points
 foreach window hold free
-  if $window eq hold
-    let last = 100*points
-  else
-    let last = 400*points
-  end
+  let last = last_{$window}
   let first = last - 20*points
   set first = $&first
   set last = $&last

@@ -7,16 +7,15 @@ cstore vstore 0 {cext}
 rload vstore 0 50k
 isupply 0 vstore dc {1.2/50k + ishunt}
 
-* divider, reference stand-in and bias stand-in
+* divider and reference, trim pins at code 3, the reference started on by .ic
 xdivider vstore 0 tfall trise tclamp divider
-vref vref 0 0.4
-xbias pbias pbias vstore vstore sg13_lv_pmos w=1u l=4u ng=1 m=1
-ibias pbias 0 20n
+xref vstore 0 0 vstore vstore vref pbias ready reference
+.ic v(xref.core)=0.15
 
 * clamp with the loop opened between VSHUNT and VSTORE
 * The shunt gate is internal to the cell, so the probe sits at the shunt drain.
 * The gate node stays untouched and keeps its capacitance on the OTA output.
-xclamp vstore drain 0 vref tclamp pbias vstore clamp
+xclamp vstore drain 0 vref tclamp pbias ready clamp
 vprobe vstore drain dc 0 ac 1
 iprobe 0 vstore dc 0 ac 0
 
@@ -33,6 +32,7 @@ ac dec 20 1m 10meg
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 20 1m 10meg
+rusage totaltime
 
 * middlebrook: voltage and current return ratios combined
 let tv = -ac1.v(drain) / ac1.v(vstore)

@@ -13,6 +13,8 @@ SETTLE_SECONDS = 200e-6
 RESERVOIR = 1e-6
 LOAD_OHMS = 50e3
 CLAMP_SECONDS = 3e-3
+UNIT_NA = 20.0
+HOLD_SECONDS = 200e-6
 
 
 def housekeeping(code, supply="vstore", shunt="vstore", suffix=""):
@@ -32,13 +34,14 @@ def pg_deck(header, netlist, code):
     """Storage node ramped up then down through both thresholds from a 100 ohm source."""
     rise_end = SETTLE_SECONDS + RAMP_SECONDS
     stop = SETTLE_SECONDS + 2 * RAMP_SECONDS
-    lines = ["pg: power-good thresholds on a slow storage ramp", header, f".include {netlist}",
+    lines = ["pg: power-good thresholds on a slow storage ramp", header, spice.NANOAMPERE_OPTIONS, f".include {netlist}",
              f"vramp ramp 0 pwl(0 {RAMP_LOW} {SETTLE_SECONDS} {RAMP_LOW} {rise_end} {RAMP_HIGH} {stop} {RAMP_LOW})",
-             "rsource ramp vstore 100", "cstore vstore 0 10n"]
+             "rsource ramp vstore 100", f"creservoir vstore 0 {RESERVOIR}"]
     lines += housekeeping(code)
     lines += [
         ".control",
         f"tran 1u {stop} 0 1u",
+        "rusage totaltime",
         "let pgood_share = v(pgood) / v(vstore)",
         f"meas tran vrise_v find v(vstore) when pgood_share=0.5 rise=1 from={SETTLE_SECONDS}",
         f"meas tran vfall_v find v(vstore) when pgood_share=0.5 fall=1 from={rise_end}",
@@ -54,14 +57,19 @@ def clamp_deck(header, netlist, code, ishunt):
     """Regulated storage node: a DC source current into 50 kohm, the reservoir and the shunt."""
     supply = spice.header_param(header, "vdd") or 1.2
     feed = 1.2 / LOAD_OHMS + ishunt
-    lines = ["clamp: setpoint with the shunt sinking ishunt beside 50 kohm", header, f".include {netlist}",
-             f"ifeed 0 vstore pwl(0 0 10u {feed})", f"rload vstore 0 {LOAD_OHMS}",
-             f"creservoir vstore 0 {RESERVOIR}", f".ic v(vstore)={supply}"]
+    lines = ["clamp: setpoint with the shunt sinking ishunt beside 50 kohm", header, spice.NANOAMPERE_OPTIONS, f".include {netlist}",
+             f"ifeed 0 vstore dc {feed}", f"rload vstore 0 {LOAD_OHMS}",
+             f"creservoir vstore 0 {RESERVOIR}",
+             # held at the supply first, so a hard operating point cannot leave the reservoir low
+             f"vhold hold 0 {supply}", "shold hold vstore release 0 holdswitch",
+             f"vrelease release 0 pwl(0 1 {HOLD_SECONDS} 1 {HOLD_SECONDS * 1.01} 0)",
+             ".model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
     lines += housekeeping(code)
     window = CLAMP_SECONDS - 0.5e-3
     lines += [
         ".control",
         f"tran 2u {CLAMP_SECONDS} 0 2u",
+        "rusage totaltime",
         f"meas tran vset_v avg v(vstore) from={window} to={CLAMP_SECONDS}",
         f"meas tran vstore_min_v min v(vstore) from={window} to={CLAMP_SECONDS}",
         f"meas tran vstore_max_v max v(vstore) from={window} to={CLAMP_SECONDS}",
@@ -73,13 +81,13 @@ def clamp_deck(header, netlist, code, ishunt):
 def iq_deck(header, netlist, codes):
     """Housekeeping current from its own storage source, shunt drain fed apart, one copy per code."""
     supply = spice.header_param(header, "vdd") or 1.2
-    lines = ["iq: housekeeping current after start-up", header, f".include {netlist}"]
+    lines = ["iq: housekeeping current after start-up", header, spice.NANOAMPERE_OPTIONS, f".include {netlist}"]
     for index, code in enumerate(codes):
         lines.append(f"vstore{index} vstore{index} 0 {supply}")
         lines.append(f"vshunt{index} vshunt{index} 0 {supply}")
         lines += housekeeping(code, f"vstore{index}", f"vshunt{index}", str(index))
     stop = 1e-3
-    lines += [".control", f"tran 1u {stop} 0 2u"]
+    lines += [".control", f"tran 1u {stop} 0 2u", "rusage totaltime"]
     for index in range(len(codes)):
         lines.append(f"let draw{index} = -1e9*i(vstore{index})")
         lines.append(f"meas tran iq{index}_na avg draw{index} from={stop / 2} to={stop}")
@@ -87,10 +95,73 @@ def iq_deck(header, netlist, codes):
     return "\n".join(lines)
 
 
+def startup_deck(header, netlist, code, tramp):
+    """Reference on a storage ramp from 0 V against a copy forced on, plus a housekeeping ramp to 0.95 V."""
+    top = 1.2
+    stop = 1.05 * tramp
+    step = tramp / 3000
+    early = 0.95
+    lines = ["startup: reference start-up on a slow storage ramp, against a forced start", header,
+             spice.NANOAMPERE_OPTIONS, f".include {netlist}",
+             # the reference, loaded by the clamp and divider, ramped to the top for the row's figure
+             f"vsource source 0 pwl(0 0 {tramp} {top} {2 * tramp} {top})",
+             "rsource source ramp 1k", "creservoir ramp 0 1u",
+             f"xref ramp 0 {trim.strap(code, 'ramp')} vref pbias ready reference",
+             "xdivider ramp 0 tfall trise tclamp divider",
+             "xclamp ramp ramp 0 vref tclamp pbias ready clamp",
+             "xunit unit pbias ramp ramp sg13_lv_pmos w=1u l=4u ng=1", "vunit unit 0 0",
+             # the whole housekeeping on a ramp that stops short of the power-good threshold: PGOOD and
+             # the shunt must stay off all the way up
+             f"vearly early_source 0 pwl(0 0 {tramp * early / top} {early} {2 * tramp} {early})",
+             "rearly early_source early 1k", "cearly early 0 1u", "vshunt early shunt 0"]
+    lines += [line for line in housekeeping(code, "early", "shunt", "_early") if not line.startswith(".ic")]
+    lines += [f"vforced forced 0 {top}",
+              f"xforced forced 0 {trim.strap(code, 'forced')} vref_forced pbias_forced ready_forced reference",
+              "xunit_forced unit_forced pbias_forced forced forced sg13_lv_pmos w=1u l=4u ng=1",
+              "vunit_forced unit_forced 0 0",
+              f".ic v(xforced.core)={trim.CORE_IC}",
+              ".control",
+              f"tran {step} {stop} 0 {step}",
+              "rusage totaltime",
+              f"meas tran forced_vref_v find v(vref_forced) at={stop}",
+              f"meas tran forced_unit find i(vunit_forced) at={stop}",
+              "let forced_unit_na = forced_unit*1e9",
+              'echo "forced_unit_na = $&forced_unit_na"',
+              # the forced copy must really run, or a dead start-up would compare equal to itself
+              f"if forced_unit_na < {UNIT_NA / 2}",
+              '  echo "refused: the forced start left the core under half its current"',
+              "  quit 1",
+              "end",
+              "let vref_error = abs(forced_vref_v/0.4 - 1)",
+              "if vref_error > 0.1",
+              '  echo "refused: the forced start gave VREF outside 10 % of 0.4 V"',
+              "  quit 1",
+              "end",
+              "let band = abs(v(vref) - forced_vref_v) - 0.02*forced_vref_v",
+              "let tvalid = -1",
+              "meas tran tvalid when band=0 cross=last",
+              "if tvalid < 0",
+              '  echo "failed: VREF never came within 2 % of the forced value"',
+              "  quit 1",
+              "end",
+              "meas tran vready_v find v(ramp) at=tvalid",
+              "let unit_current = i(vunit)",
+              f"meas tran tcore when unit_current={UNIT_NA / 2 * 1e-9} rise=1",
+              "meas tran vcore_start_v find v(ramp) at=tcore",
+              "let ready_share = v(ready) / (v(ramp) + 1e-3)",
+              "meas tran tready when ready_share=0.5 rise=last",
+              "meas tran vready_high_v find v(ramp) at=tready",
+              "meas tran pgood_early_v max v(pgood_early)",
+              "let shunt_ua = 1e6*i(vshunt)",
+              "meas tran shunt_early_ua max shunt_ua",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("pg", "clamp", "iq"):
-        print("usage: python3 -m harvester.bench pg|clamp|iq", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("pg", "clamp", "iq", "startup"):
+        print("usage: python3 -m harvester.bench pg|clamp|iq|startup", file=sys.stderr)
         return 2
     kind = argv[0]
     try:
@@ -108,6 +179,11 @@ def main(argv=None):
             ishunt = float(os.environ.get("SIGNOFF_ISHUNT", "10e-6"))
             figures = spice.run(folder, "clamp", clamp_deck(header, netlist, code, ishunt))
             names = ("vset_v", "vstore_min_v", "vstore_max_v", "vref_v")
+        elif kind == "startup":
+            tramp = float(os.environ.get("SIGNOFF_TRAMP", "1.0"))
+            figures = spice.run(folder, "startup", startup_deck(header, netlist, code, tramp))
+            names = ("vready_v", "forced_vref_v", "forced_unit_na", "vcore_start_v", "vready_high_v",
+                     "pgood_early_v", "shunt_early_ua")
         else:
             codes = [code, max(code - 1, 0), min(code + 1, 7)]
             figures = spice.run(folder, "iq", iq_deck(header, netlist, codes))

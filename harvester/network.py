@@ -125,6 +125,28 @@ def synthesize(loads, seed=1):
     return best[1]
 
 
+def measure(path=IMPEDANCE):
+    """Chip impedance at the pins from the held phase of rf runs at tt, pads included."""
+    from harvester import port
+    loads = {}
+    for freq, vstore in ((915e6, 0.9), (2.45e9, 0.7)):
+        out = ROOT / "build" / "synthesis" / f"{freq / 1e6:g}MHz"
+        command = ["signoff", "sim", "signoff/harvester.toml", "rf", "--corner", "tt", "--out", str(out),
+                   "--at", f"freq={freq:g}", "--at", "pin_dbm=-10", "--at", f"vstore={vstore}",
+                   "--at", "rload=50e3"]
+        subprocess.run(command, cwd=ROOT, check=True)
+        runs = sorted(out.glob("spec/rf/*/rf.params"))
+        if len(runs) != 1:
+            raise RuntimeError(f"expected one rf run under {out}, found {len(runs)}")
+        figures = port.run(runs[0].parent)
+        loads[freq] = complex(figures["z_chip_re"], figures["z_chip_im"])
+    data = {"source": "held phase of the rf bench at tt, -10 dBm (915 MHz at 0.9 V, 2.45 GHz at 0.7 V), "
+                      "written by python3 -m harvester.network measure",
+            "bands": {f"{freq}": {"re": round(z.real, 2), "im": round(z.imag, 2)} for freq, z in loads.items()}}
+    pathlib.Path(path).write_text(json.dumps(data, indent=2) + "\n")
+    return loads
+
+
 def load_impedances(path=IMPEDANCE):
     data = json.loads(pathlib.Path(path).read_text())
     return {float(freq): complex(entry["re"], entry["im"]) for freq, entry in data["bands"].items()}
@@ -223,9 +245,14 @@ def describe(design, loads):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m harvester.network")
     sub = parser.add_subparsers(dest="command", required=True)
+    sub.add_parser("measure", help="chip impedance from held rf runs at tt, into harvester/chip_impedance.json")
     sub.add_parser("synthesize", help="optimise the balun and match, write spice/application.spice")
     sub.add_parser("split", help="loss split of spice/application.spice from an ngspice .ac run")
     args = parser.parse_args(argv)
+    if args.command == "measure":
+        for freq, z in measure().items():
+            print(f"{freq / 1e9:.3f} GHz: chip {z.real:.1f} {z.imag:+.1f}j ohm")
+        return 0
     loads = load_impedances()
     if args.command == "synthesize":
         design = synthesize(loads)

@@ -31,6 +31,11 @@ def nominal_header(text, temp=27):
     return text
 
 
+# the housekeeping runs on tens of nanoamperes, so Newton needs a current tolerance well
+# below ngspice's default 1 pA or it stalls where a regenerative stage switches on a slow ramp
+NANOAMPERE_OPTIONS = ".option abstol=1e-14"
+
+
 def header_param(text, name):
     match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, flags=re.M)
     return float(match.group(1)) if match else None
@@ -53,7 +58,8 @@ def run(folder, name, deck):
             raise SimulationError(f"'{fatal}' in {log}")
     figures = {}
     for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        # meas lines may go on with "at=" or "from= to=" after the value
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures

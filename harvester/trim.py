@@ -9,7 +9,7 @@ CODES = range(8)
 SUPPLY = 1.0
 
 # the reference's core node started in its on state, so a bench never waits on the start-up
-CORE_IC = 0.5
+CORE_IC = 0.15
 
 
 def bits(code):
@@ -22,12 +22,12 @@ def strap(code, supply="vstore", ground="0"):
 
 def search_deck(header, netlist):
     lines = ["trim search: VREF of every code on nominal models at 27 C", header,
-             f".include {netlist}", f"vstore vstore 0 {SUPPLY}",
+             spice.NANOAMPERE_OPTIONS, f".include {netlist}", f"vstore vstore 0 {SUPPLY}",
              "xdivider vstore 0 tfall trise tclamp divider"]
     for code in CODES:
         lines.append(f"xref{code} vstore 0 {strap(code)} vref{code} pbias{code} ready{code} reference")
         lines.append(f".ic v(xref{code}.core)={CORE_IC}")
-    lines += [".control", "tran 1u 200u", "let ratio = v(trise)[length(v(trise))-1] / v(vstore)[length(v(vstore))-1]",
+    lines += [".control", "tran 1u 200u", "rusage totaltime", "let ratio = v(trise)[length(v(trise))-1] / v(vstore)[length(v(vstore))-1]",
               'echo "ratio = $&ratio"']
     for code in CODES:
         lines.append(f"let vref = v(vref{code})[length(v(vref{code}))-1]")

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {TRISE compared while PGOOD is low, TFALL once it is high} -600 -480 0 0 0.3 0.3 {}
+T {TRISE compared below the threshold, TFALL above it; a schmitt trigger after the second stage switches the tap and the logic on one edge} -600 -480 0 0 0.3 0.3 {}
 T {PGOOD is gated by READY, so it stays low until the reference is valid} -600 -450 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -380 0 0 {name=p1 lab=VSTORE}
 C {devices/iopin.sym} -600 -350 0 0 {name=p2 lab=VSS}
@@ -25,7 +25,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -340 -30 0 1 {name=l1 lab=TRISE}
-C {devices/lab_pin.sym} -380 0 0 0 {name=l2 lab=pgood_n}
+C {devices/lab_pin.sym} -380 0 0 0 {name=l2 lab=above_n}
 C {devices/lab_pin.sym} -340 30 0 1 {name=l3 lab=tap}
 C {devices/lab_pin.sym} -340 0 0 1 {name=l4 lab=VSS}
 T {small: drives one gate from a 5 Mohm tap} -320 40 0 0 0.2 0.2 {}
@@ -38,7 +38,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -340 90 0 1 {name=l5 lab=TFALL}
-C {devices/lab_pin.sym} -380 120 0 0 {name=l6 lab=PGOOD}
+C {devices/lab_pin.sym} -380 120 0 0 {name=l6 lab=above}
 C {devices/lab_pin.sym} -340 150 0 1 {name=l7 lab=tap}
 C {devices/lab_pin.sym} -340 120 0 1 {name=l8 lab=VSS}
 T {same as Mselrise} -320 160 0 0 0.2 0.2 {}
@@ -142,6 +142,108 @@ C {devices/lab_pin.sym} 440 110 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 440 80 0 1 {name=l38 lab=VSS}
 T {1u/12u at 20 nA has the mirror's vgs, so no systematic offset} 480 70 0 0 0.2 0.2 {}
 
+T {schmitt trigger on the second stage: one clean edge drives the tap switch and the logic together} 400 160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 240 0 0 {name=Msp1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 270 0 1 {name=l100 lab=spx}
+C {devices/lab_pin.sym} 400 240 0 0 {name=l101 lab=below}
+C {devices/lab_pin.sym} 440 210 0 1 {name=l102 lab=VSTORE}
+C {devices/lab_pin.sym} 440 240 0 1 {name=l103 lab=VSTORE}
+T {minimum schmitt devices} 480 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 360 0 0 {name=Msp2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 390 0 1 {name=l104 lab=above}
+C {devices/lab_pin.sym} 400 360 0 0 {name=l105 lab=below}
+C {devices/lab_pin.sym} 440 330 0 1 {name=l106 lab=spx}
+C {devices/lab_pin.sym} 440 360 0 1 {name=l107 lab=VSTORE}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 300 0 0 {name=Msp3
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 330 0 1 {name=l108 lab=VSS}
+C {devices/lab_pin.sym} 600 300 0 0 {name=l109 lab=above}
+C {devices/lab_pin.sym} 640 270 0 1 {name=l110 lab=spx}
+C {devices/lab_pin.sym} 640 300 0 1 {name=l111 lab=VSTORE}
+T {feedback sets the hysteresis} 680 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=Msn1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 570 0 1 {name=l112 lab=snx}
+C {devices/lab_pin.sym} 400 600 0 0 {name=l113 lab=below}
+C {devices/lab_pin.sym} 440 630 0 1 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 440 600 0 1 {name=l115 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 480 0 0 {name=Msn2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 450 0 1 {name=l116 lab=above}
+C {devices/lab_pin.sym} 400 480 0 0 {name=l117 lab=below}
+C {devices/lab_pin.sym} 440 510 0 1 {name=l118 lab=snx}
+C {devices/lab_pin.sym} 440 480 0 1 {name=l119 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 540 0 0 {name=Msn3
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 510 0 1 {name=l120 lab=VSTORE}
+C {devices/lab_pin.sym} 600 540 0 0 {name=l121 lab=above}
+C {devices/lab_pin.sym} 640 570 0 1 {name=l122 lab=snx}
+C {devices/lab_pin.sym} 640 540 0 1 {name=l123 lab=VSS}
+T {feedback sets the hysteresis} 680 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 360 0 0 {name=Maip
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 390 0 1 {name=l124 lab=above_n}
+C {devices/lab_pin.sym} 800 360 0 0 {name=l125 lab=above}
+C {devices/lab_pin.sym} 840 330 0 1 {name=l126 lab=VSTORE}
+C {devices/lab_pin.sym} 840 360 0 1 {name=l127 lab=VSTORE}
+T {minimum inverter} 880 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 480 0 0 {name=Main
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 450 0 1 {name=l128 lab=above_n}
+C {devices/lab_pin.sym} 800 480 0 0 {name=l129 lab=above}
+C {devices/lab_pin.sym} 840 510 0 1 {name=l130 lab=VSS}
+C {devices/lab_pin.sym} 840 480 0 1 {name=l131 lab=VSS}
+T {minimum inverter} 880 470 0 0 0.2 0.2 {}
 T {READY gating and output} 700 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=Mreadyp
 l=0.13u
@@ -183,7 +285,7 @@ C {devices/lab_pin.sym} 920 -170 0 1 {name=l49 lab=nor}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l50 lab=VSTORE}
 T {nor: high only when above and READY} 960 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -80 0 0 {name=Mnorp2
-l=0.5u
+l=0.13u
 w=0.6u
 ng=1
 m=1
@@ -191,12 +293,12 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -110 0 1 {name=l51 lab=nor}
-C {devices/lab_pin.sym} 880 -80 0 0 {name=l52 lab=below}
+C {devices/lab_pin.sym} 880 -80 0 0 {name=l52 lab=above_n}
 C {devices/lab_pin.sym} 920 -50 0 1 {name=l53 lab=pgood_int}
 C {devices/lab_pin.sym} 920 -80 0 1 {name=l54 lab=VSTORE}
-T {l 0.5u: limits crowbar while below slews} 960 -90 0 0 0.2 0.2 {}
+T {minimum nor} 960 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=Mnorn1
-l=0.5u
+l=0.13u
 w=0.3u
 ng=1
 m=1
@@ -204,10 +306,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 10 0 1 {name=l55 lab=pgood_int}
-C {devices/lab_pin.sym} 880 40 0 0 {name=l56 lab=below}
+C {devices/lab_pin.sym} 880 40 0 0 {name=l56 lab=above_n}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 920 40 0 1 {name=l58 lab=VSS}
-T {l 0.5u: limits crowbar while below slews} 960 30 0 0 0.2 0.2 {}
+T {minimum nor} 960 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=Mnorn2
 l=0.13u
 w=0.3u
