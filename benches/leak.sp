@@ -32,7 +32,7 @@ save i(vrect) i(vshunt) v(ready) v(xclamp.gate) v(vstore) v(x1.rail1) v(x1.rail2
 * the rails settle through nanoamps into picofarads, far too slowly for a
 * transient from zero, so start from the operating point and check it holds
 tran 2n 2u
-rusage totaltime
+rusage time
 meas tran irect avg i(vrect) from=1u to=2u
 meas tran ishunt avg i(vshunt) from=1u to=2u
 let shunt_na = ishunt*1e9

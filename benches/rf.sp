@@ -52,7 +52,7 @@ let points = 80
 let step = period/points
 let stop = (holdcycles + 300)*period
 tran $&step $&stop 0 $&step
-rusage totaltime
+rusage time
 linearize v(src) v(port) i(vport) v(rfp) v(rfn) i(vpinp) i(vpinn) v(out) i(vstorepin) i(vhold)
 set run = $curplot
 

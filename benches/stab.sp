@@ -32,7 +32,7 @@ ac dec 20 1m 10meg
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 20 1m 10meg
-rusage totaltime
+rusage time
 
 * middlebrook: voltage and current return ratios combined
 let tv = -ac1.v(drain) / ac1.v(vstore)

@@ -4,17 +4,18 @@ import os
 import pathlib
 import sys
 
-from harvester import spice, trim
+from harvester import port, spice, trim
 
 RAMP_LOW = 0.85
 RAMP_HIGH = 1.10
 RAMP_SECONDS = 2e-3
-SETTLE_SECONDS = 200e-6
+SETTLE_SECONDS = 1e-3
 RESERVOIR = 1e-6
 LOAD_OHMS = 50e3
 CLAMP_SECONDS = 3e-3
 UNIT_NA = 20.0
 HOLD_SECONDS = 200e-6
+REFERENCE_SETTLE = 2e-3
 
 
 def housekeeping(code, supply="vstore", shunt="vstore", suffix=""):
@@ -41,7 +42,7 @@ def pg_deck(header, netlist, code):
     lines += [
         ".control",
         f"tran 1u {stop} 0 1u",
-        "rusage totaltime",
+        "rusage time",
         "let pgood_share = v(pgood) / v(vstore)",
         f"meas tran vrise_v find v(vstore) when pgood_share=0.5 rise=1 from={SETTLE_SECONDS}",
         f"meas tran vfall_v find v(vstore) when pgood_share=0.5 fall=1 from={rise_end}",
@@ -69,7 +70,7 @@ def clamp_deck(header, netlist, code, ishunt):
     lines += [
         ".control",
         f"tran 2u {CLAMP_SECONDS} 0 2u",
-        "rusage totaltime",
+        "rusage time",
         f"meas tran vset_v avg v(vstore) from={window} to={CLAMP_SECONDS}",
         f"meas tran vstore_min_v min v(vstore) from={window} to={CLAMP_SECONDS}",
         f"meas tran vstore_max_v max v(vstore) from={window} to={CLAMP_SECONDS}",
@@ -87,7 +88,7 @@ def iq_deck(header, netlist, codes):
         lines.append(f"vshunt{index} vshunt{index} 0 {supply}")
         lines += housekeeping(code, f"vstore{index}", f"vshunt{index}", str(index))
     stop = 1e-3
-    lines += [".control", f"tran 1u {stop} 0 2u", "rusage totaltime"]
+    lines += [".control", f"tran 1u {stop} 0 2u", "rusage time"]
     for index in range(len(codes)):
         lines.append(f"let draw{index} = -1e9*i(vstore{index})")
         lines.append(f"meas tran iq{index}_na avg draw{index} from={stop / 2} to={stop}")
@@ -122,7 +123,10 @@ def startup_deck(header, netlist, code, tramp):
               f".ic v(xforced.core)={trim.CORE_IC}",
               ".control",
               f"tran {step} {stop} 0 {step}",
-              "rusage totaltime",
+              "rusage time",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata startup.data v(ramp) v(vref) v(ready) v(pgood_early)",
               f"meas tran forced_vref_v find v(vref_forced) at={stop}",
               f"meas tran forced_unit find i(vunit_forced) at={stop}",
               "let forced_unit_na = forced_unit*1e9",
@@ -158,10 +162,49 @@ def startup_deck(header, netlist, code, tramp):
     return "\n".join(lines)
 
 
+def reference_state(header, netlist, code, vstore, folder):
+    """On-state node voltages of the reference at this corner and sample, after it settles."""
+    lines = ["reference on-state at the storage level of the run", header, spice.NANOAMPERE_OPTIONS,
+             f".include {netlist}", f"vstore vstore 0 {vstore}"]
+    lines += housekeeping(code)
+    lines += [".control", f"tran 2u {REFERENCE_SETTLE} 0 2u", "rusage time",
+              "set wr_singlescale", "set wr_vecnames", "wrdata settle.data all", ".endc", ".end", ""]
+    spice.run(folder, "settle", "\n".join(lines))
+    with open(pathlib.Path(folder) / "settle.data") as handle:
+        names = handle.readline().split()
+        last = None
+        for line in handle:
+            last = line.split()
+    if last is None or len(last) != len(names):
+        raise spice.SimulationError(f"no settled state in {folder}/settle.data")
+    state = {}
+    for name, value in zip(names, last):
+        if name.startswith("xref.") or name in ("vref", "pbias", "ready"):
+            state[name] = float(value)
+    if not state.get("ready", 0) > 0.5 * vstore:
+        raise spice.SimulationError(f"READY is low after {REFERENCE_SETTLE * 1e3:g} ms at {vstore} V")
+    return state
+
+
+def rf_deck(header, netlist, code, conditions, state):
+    """The rf bench's deck with this corner's trim straps and the reference started in its on state."""
+    text = (spice.ROOT / "benches" / "rf.sp").read_text()
+    title, body = text.split("\n", 1)
+    strap = "xchip rfp rfn vstore 0 0 vstore vstore pgood harvester"
+    if strap not in body or ".ic v(xchip.xref.core)=0.15\n" not in body:
+        raise spice.SimulationError("benches/rf.sp no longer has the strap or core lines this bench rewrites")
+    body = body.replace(strap, f"xchip rfp rfn vstore 0 {trim.strap(code)} pgood harvester")
+    starts = " ".join(f"v(xchip.{name})={value:.6g}" for name, value in sorted(state.items()))
+    body = body.replace(".ic v(xchip.xref.core)=0.15\n", f".ic {starts}\n")
+    params = "".join(f".param {name}={value}\n" for name, value in conditions.items())
+    body = body.replace("\n.end", f"\n{params}.end")
+    return "\n".join([title, header, f".include {netlist}", body])
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("pg", "clamp", "iq", "startup"):
-        print("usage: python3 -m harvester.bench pg|clamp|iq|startup", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("rf", "pg", "clamp", "iq", "startup"):
+        print("usage: python3 -m harvester.bench rf|pg|clamp|iq|startup", file=sys.stderr)
         return 2
     kind = argv[0]
     try:
@@ -172,6 +215,13 @@ def main(argv=None):
         code, rises = trim.search(folder, env["SIGNOFF_HEADER"], netlist)
         print(f"trim_code = {code}")
         print(f"trim_rise_v = {rises[code]:.5f}")
+        if kind == "rf":
+            conditions = {name: float(os.environ[f"SIGNOFF_{name.upper()}"])
+                          for name in ("freq", "pin_dbm", "vstore", "rload")}
+            state = reference_state(header, netlist, code, conditions["vstore"], folder)
+            spice.run(folder, "rf", rf_deck(header, netlist, code, conditions, state))
+            figures = port.run(folder)
+            return 0 if figures["drift_mv"] is not None else 1
         if kind == "pg":
             figures = spice.run(folder, "pg", pg_deck(header, netlist, code))
             names = ("vrise_v", "vfall_v", "hysteresis_mv", "pgood_settle_v", "vref_v")
@@ -193,7 +243,7 @@ def main(argv=None):
             names = tuple(figures)
         for name, value in zip(names, spice.require(figures, *names)):
             print(f"{name} = {value:.6g}")
-    except (spice.SimulationError, OSError) as error:
+    except (spice.SimulationError, port.MeasurementError, OSError, KeyError) as error:
         print(f"{kind}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -96,6 +96,8 @@ def phasor(samples, time, freq):
 
 def measure(params, hold, free):
     freq = params["freq"]
+    if hold["time"][-1] > free["time"][0]:
+        raise MeasurementError("the held window does not end before the free window starts")
     hold = whole_cycles(hold, freq)
     free = whole_cycles(free, freq)
     time = free["time"]

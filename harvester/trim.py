@@ -27,7 +27,7 @@ def search_deck(header, netlist):
     for code in CODES:
         lines.append(f"xref{code} vstore 0 {strap(code)} vref{code} pbias{code} ready{code} reference")
         lines.append(f".ic v(xref{code}.core)={CORE_IC}")
-    lines += [".control", "tran 1u 200u", "rusage totaltime", "let ratio = v(trise)[length(v(trise))-1] / v(vstore)[length(v(vstore))-1]",
+    lines += [".control", "tran 2u 1m", "rusage time", "let ratio = v(trise)[length(v(trise))-1] / v(vstore)[length(v(vstore))-1]",
               'echo "ratio = $&ratio"']
     for code in CODES:
         lines.append(f"let vref = v(vref{code})[length(v(vref{code}))-1]")

@@ -79,3 +79,11 @@ def test_post_script_exits_non_zero_on_a_refused_run(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "hold_disagrees"))
     assert port.main() == 1
     assert "drift_mv" not in capsys.readouterr().out
+
+
+def test_free_window_read_as_held_window_fails():
+    folder = CASES / "resistive"
+    params = port.read_params(folder / "rf.params")
+    free = port.read_window(folder / "rf_free.data")
+    with pytest.raises(port.MeasurementError, match="held window"):
+        port.measure(params, free, free)

@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} -780 420 0 1 {name=l96 lab=VSTORE}
 T {leakage keeps nr high while the core is off} -860 465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 420 0 0 {name=MRN[3:0]
 l=0.13u
-w=0.15u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} -480 390 0 1 {name=l97 lab=nr,rn[2:0]}
 C {devices/lab_pin.sym} -480 450 0 1 {name=l98 lab=rn[2:0],VSS}
 C {devices/lab_pin.sym} -520 420 0 0 {name=l99 lab=vr}
 C {devices/lab_pin.sym} -480 420 0 1 {name=l100 lab=VSS}
-T {short channel on vr: current rises much faster than the core current} -560 465 0 0 0.2 0.2 {}
+T {short channel on vr, 0.6u: holds READY high at ss 0 C over mismatch} -560 465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 420 0 0 {name=MI1P
 l=0.13u
 w=0.3u
