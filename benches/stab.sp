@@ -1,6 +1,8 @@
 clamp loop gain by double injection at the shunt drain
 
 .param cext=1e-6 ishunt=100e-6
+* nanoampere branches need a current tolerance well below the default 1 pA
+.option abstol=1e-14
 
 * storage node, load and supply
 cstore vstore 0 {cext}
@@ -10,7 +12,8 @@ isupply 0 vstore dc {1.2/50k + ishunt}
 * divider and reference, trim pins at code 3, the reference started on by .ic
 xdivider vstore 0 tfall trise tclamp divider
 xref vstore 0 0 vstore vstore vref pbias ready reference
-.ic v(xref.core)=0.15
+* .ic does not reach an operating point, so the on state is given as a node set
+.nodeset v(xref.core)=0.15 v(xref.kick)=0 v(pbias)=0.85 v(vref)=0.4 v(vstore)=1.2 v(drain)=1.2
 
 * clamp with the loop opened between VSHUNT and VSTORE
 * The shunt gate is internal to the cell, so the probe sits at the shunt drain.

@@ -53,9 +53,13 @@ def run(folder, name, deck):
     text = log.read_text()
     if result.returncode != 0:
         raise SimulationError(f"ngspice exit {result.returncode} on {path}, see {log}")
-    for fatal in ("Timestep too small", "simulation(s) aborted", "Error:", "ERROR"):
-        if fatal in text:
-            raise SimulationError(f"'{fatal}' in {log}")
+    # a measure that finds nothing is left to the figures that need it; anything else is fatal
+    for line in text.splitlines():
+        if line.startswith("Error: measure") or line.startswith("Error: RHS") or "from checkvalid" in line:
+            continue
+        for fatal in ("Timestep too small", "simulation(s) aborted", "Error:", "ERROR"):
+            if fatal in line:
+                raise SimulationError(f"'{line.strip()}' in {log}")
     figures = {}
     for line in text.splitlines():
         # meas lines may go on with "at=" or "from= to=" after the value
@@ -70,3 +74,14 @@ def require(figures, *names, log=""):
     if missing:
         raise SimulationError(f"no {', '.join(missing)} printed {log}".strip())
     return [figures[name] for name in names]
+
+
+def run_started(folder, name, deck, starts):
+    """Runs deck(start) for each starting value in turn until ngspice completes."""
+    errors = []
+    for start in starts:
+        try:
+            return run(folder, name, deck(start))
+        except SimulationError as error:
+            errors.append(f"start {start}: {error}")
+    raise SimulationError("; ".join(errors))

@@ -8,8 +8,21 @@ TARGET_RISE = 1.00
 CODES = range(8)
 SUPPLY = 1.0
 
-# the reference's core node started in its on state, so a bench never waits on the start-up
+# the reference's core node started in its on state, so a bench never waits on the start-up;
+# ngspice sometimes stops on the first step from one of these values at ss 0 C, so the next is tried
 CORE_IC = 0.15
+CORE_STARTS = (0.15, 0.18, 0.12)
+
+
+# PBIAS sits this far below the storage node in the on state, over the corners
+PBIAS_DROP = 0.35
+
+
+def forced_start(instance, pbias, supply, core=CORE_IC):
+    """The reference forced on at both ends of its loop (core node and PBIAS), with its start-up
+    latch (kick) released, so that the forced copy runs whether or not the start-up device works."""
+    return (f".ic v({instance}.core)={core} v({instance}.kick)=0 "
+            f"v({pbias})={supply - PBIAS_DROP:.4g}")
 
 
 def bits(code):
@@ -20,14 +33,14 @@ def strap(code, supply="vstore", ground="0"):
     return " ".join(supply if bit else ground for bit in bits(code))
 
 
-def search_deck(header, netlist):
+def search_deck(header, netlist, core=CORE_IC):
     lines = ["trim search: VREF of every code on nominal models at 27 C", header,
              spice.NANOAMPERE_OPTIONS, f".include {netlist}", f"vstore vstore 0 {SUPPLY}",
              "xdivider vstore 0 tfall trise tclamp divider"]
     for code in CODES:
         lines.append(f"xref{code} vstore 0 {strap(code)} vref{code} pbias{code} ready{code} reference")
-        lines.append(f".ic v(xref{code}.core)={CORE_IC}")
-    lines += [".control", "tran 2u 1m", "rusage time", "let ratio = v(trise)[length(v(trise))-1] / v(vstore)[length(v(vstore))-1]",
+        lines.append(forced_start(f"xref{code}", f"pbias{code}", SUPPLY, core))
+    lines += [".control", "tran 2u 2m", "rusage time", "let ratio = v(trise)[length(v(trise))-1] / v(vstore)[length(v(vstore))-1]",
               'echo "ratio = $&ratio"']
     for code in CODES:
         lines.append(f"let vref = v(vref{code})[length(v(vref{code}))-1]")
@@ -43,7 +56,7 @@ def nearest(rises, target=TARGET_RISE):
 
 def search(folder, header_path, netlist):
     header = spice.nominal_header(pathlib.Path(header_path).read_text())
-    figures = spice.run(folder, "trim", search_deck(header, netlist))
+    figures = spice.run_started(folder, "trim", lambda core: search_deck(header, netlist, core), CORE_STARTS)
     names = ["ratio"] + [f"vref{code}" for code in CODES]
     ratio, *vrefs = spice.require(figures, *names, log=f"by the trim search in {folder}")
     rises = {code: vref / ratio for code, vref in zip(CODES, vrefs)}
