@@ -25,6 +25,28 @@ def forced_start(instance, pbias, supply, core=CORE_IC):
             f"v({pbias})={supply - PBIAS_DROP:.4g}")
 
 
+# the trim search also holds PBIAS at its on level through a switch for the first RELEASE
+# seconds: when the operating point at the .ic does not converge, ngspice falls back to a ramp
+# from zero that loses the .ic, and only this hold then keeps the start independent of the
+# start-up device (seen with the start-up device cut, where the .ic alone gave the zero state)
+RELEASE = 100e-6
+HOLD_MODEL = ".model hold_switch sw vt=0.5 vh=0.1 ron=10k roff=1e15"
+
+
+def held_start(pbias, name):
+    """PBIAS joined to its on level until RELEASE, then left to the loop (10 kohm on, 1e15 ohm off)."""
+    return [f"shold_{name} {pbias} hold_level release 0 hold_switch"]
+
+
+def hold_sources(supply):
+    return [f"vhold_level hold_level 0 {supply - PBIAS_DROP:.4g}",
+            f"vrelease release 0 pwl(0 1 {RELEASE:.4g} 1 {1.1 * RELEASE:.4g} 0)", HOLD_MODEL]
+
+
+# a code whose VREF is under this has not held its start, and the search refuses
+DEAD_VREF = 0.2
+
+
 def bits(code):
     return [(code >> bit) & 1 for bit in (2, 1, 0)]
 
@@ -36,10 +58,11 @@ def strap(code, supply="vstore", ground="0"):
 def search_deck(header, netlist, core=CORE_IC):
     lines = ["trim search: VREF of every code on nominal models at 27 C", header,
              spice.NANOAMPERE_OPTIONS, f".include {netlist}", f"vstore vstore 0 {SUPPLY}",
-             "xdivider vstore 0 tfall trise tclamp divider"]
+             "xdivider vstore 0 tfall trise tclamp divider"] + hold_sources(SUPPLY)
     for code in CODES:
         lines.append(f"xref{code} vstore 0 {strap(code)} vref{code} pbias{code} ready{code} reference")
         lines.append(forced_start(f"xref{code}", f"pbias{code}", SUPPLY, core))
+        lines += held_start(f"pbias{code}", str(code))
     lines += [".control", "tran 2u 2m", "rusage time", "let ratio = v(trise)[length(v(trise))-1] / v(vstore)[length(v(vstore))-1]",
               'echo "ratio = $&ratio"']
     for code in CODES:
@@ -59,5 +82,9 @@ def search(folder, header_path, netlist):
     figures = spice.run_started(folder, "trim", lambda core: search_deck(header, netlist, core), CORE_STARTS)
     names = ["ratio"] + [f"vref{code}" for code in CODES]
     ratio, *vrefs = spice.require(figures, *names, log=f"by the trim search in {folder}")
+    dead = [code for code, vref in zip(CODES, vrefs) if vref < DEAD_VREF]
+    if dead:
+        raise spice.SimulationError(f"trim search refused: VREF of code(s) {dead} under {DEAD_VREF} V, "
+                                    f"so the forced start did not hold; see {folder}/trim.log")
     rises = {code: vref / ratio for code, vref in zip(CODES, vrefs)}
     return nearest(rises), rises
