@@ -23,8 +23,11 @@ def environment():
 
 
 def nominal_header(text, temp=27):
-    """The corner's header with its mismatch sections made nominal, at the given temperature."""
+    """The corner's header with its mismatch sections made nominal, at the given temperature.
+    Nothing random is left, so the sample's seed is set to 1 and every sample's nominal deck
+    is the same."""
     text = re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text, flags=re.M)
+    text = re.sub(r"^(\.option\b.*\bseed=)\d+", r"\g<1>1", text, flags=re.M)
     text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp}", text, flags=re.M)
     if count != 1:
         raise SimulationError(f"header has {count} .temp lines, expected one")

@@ -85,15 +85,22 @@ def split(freq, impedance):
             for name, value in losses.items()} | {"chip": chip / available}
 
 
-def report(loads):
-    print("band       balun dB  match dB  reflection dB  total dB  (budget balun/match/reflection)")
+def rows(loads):
+    """(band in Hz, balun dB, match dB, reflection dB, total dB, budget) for each band."""
+    found = []
     for freq, impedance in loads.items():
         shares = split(freq, impedance)
         into_port = 1 - 10 ** (-shares["reflection"] / 10)
         balun_db = -10 * math.log10(1 - shares["balun"] / (1 - into_port))
         match_db = -10 * math.log10(shares["chip"] / (1 - into_port - shares["balun"]))
         total_db = -10 * math.log10(shares["chip"])
-        budget = BUDGET_DB[freq]
-        print(f"{freq / 1e9:5.3f} GHz  {balun_db:8.2f}  {match_db:8.2f}  {shares['reflection']:13.2f}  {total_db:8.2f}"
+        found.append((freq, balun_db, match_db, shares["reflection"], total_db, BUDGET_DB[freq]))
+    return found
+
+
+def report(loads):
+    print("band       balun dB  match dB  reflection dB  total dB  (budget balun/match/reflection)")
+    for freq, balun_db, match_db, reflection_db, total_db, budget in rows(loads):
+        print(f"{freq / 1e9:5.3f} GHz  {balun_db:8.2f}  {match_db:8.2f}  {reflection_db:13.2f}  {total_db:8.2f}"
               f"  ({budget['balun']} / {budget['match']} / {budget['reflection']})")
     return 0

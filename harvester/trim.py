@@ -1,5 +1,8 @@
 """Trim search: the code whose nominal VREF at 27 C puts the rising threshold nearest 1.00 V."""
 
+import fcntl
+import hashlib
+import json
 import pathlib
 
 from harvester import spice
@@ -77,8 +80,26 @@ def nearest(rises, target=TARGET_RISE):
     return min(sorted(rises), key=lambda code: (abs(rises[code] - target), code))
 
 
-def search(folder, header_path, netlist):
-    header = spice.nominal_header(pathlib.Path(header_path).read_text())
+def shared_folder(folder):
+    """The folder of the sign-off run that holds this run (signoff marks it with .signoff and
+    empties it at every run), or None outside a sign-off run."""
+    for parent in pathlib.Path(folder).resolve().parents:
+        if (parent / ".signoff").is_file():
+            return parent
+    return None
+
+
+def deck_key(header, netlist):
+    """Digest of everything the search's result depends on: the deck with the netlist's
+    contents in place of its path, comment lines left out."""
+    deck = search_deck(header, "NETLIST", CORE_STARTS[0])
+    lines = [line for line in deck.splitlines() if not line.startswith("*")]
+    digest = hashlib.sha256("\n".join(lines).encode())
+    digest.update(pathlib.Path(netlist).read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def run_search(folder, header, netlist):
     figures = spice.run_started(folder, "trim", lambda core: search_deck(header, netlist, core), CORE_STARTS)
     names = ["ratio"] + [f"vref{code}" for code in CODES]
     ratio, *vrefs = spice.require(figures, *names, log=f"by the trim search in {folder}")
@@ -86,5 +107,30 @@ def search(folder, header_path, netlist):
     if dead:
         raise spice.SimulationError(f"trim search refused: VREF of code(s) {dead} under {DEAD_VREF} V, "
                                     f"so the forced start did not hold; see {folder}/trim.log")
-    rises = {code: vref / ratio for code, vref in zip(CODES, vrefs)}
+    return {"ratio": ratio, "vrefs": vrefs, "folder": str(folder)}
+
+
+def search(folder, header_path, netlist):
+    """The code for the sample's corner. The samples of a corner share one nominal deck, so
+    within one sign-off run the search runs once for each distinct deck and the other runs
+    read its result (held under a lock while it runs); a refused search is not kept."""
+    header = spice.nominal_header(pathlib.Path(header_path).read_text())
+    shared = shared_folder(folder)
+    if shared is None:
+        result = run_search(folder, header, netlist)
+    else:
+        cache = shared / "trim-search"
+        cache.mkdir(exist_ok=True)
+        key = deck_key(header, netlist)
+        with open(cache / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            kept = cache / f"{key}.json"
+            if kept.is_file():
+                result = json.loads(kept.read_text())
+                (pathlib.Path(folder) / "trim.log").write_text(
+                    f"trim search not rerun: the same deck (key {key}) ran in {result['folder']}\n")
+            else:
+                result = run_search(folder, header, netlist)
+                kept.write_text(json.dumps(result))
+    rises = {code: vref / result["ratio"] for code, vref in zip(CODES, result["vrefs"])}
     return nearest(rises), rises

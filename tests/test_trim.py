@@ -38,6 +38,7 @@ def test_nominal_header_drops_mismatch_and_sets_27c():
     text = spice.nominal_header(HEADER)
     assert "_mismatch" not in text
     assert "mos_ss\n" in text and "res_wcs\n" in text
+    assert ".option seed=1\n" in text
     assert ".temp 27" in text and ".temp 70" not in text
     assert spice.header_param(text, "vdd") == pytest.approx(0.9)
 
@@ -52,3 +53,24 @@ def test_bench_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(spice.SimulationError):
         spice.environment()
+
+
+def test_deck_key_ignores_the_run_comment_and_follows_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt reference a b\n.ends\n")
+    other_sample = HEADER.replace("sample 3", "sample 4").replace("seed=3", "seed=4")
+    nominal = spice.nominal_header(HEADER)
+    assert trim.deck_key(nominal, netlist) == trim.deck_key(spice.nominal_header(other_sample), netlist)
+    slow = spice.nominal_header(HEADER.replace("mos_ss", "mos_ff"))
+    assert trim.deck_key(slow, netlist) != trim.deck_key(nominal, netlist)
+    key = trim.deck_key(nominal, netlist)
+    netlist.write_text(".subckt reference a b c\n.ends\n")
+    assert trim.deck_key(nominal, netlist) != key
+
+
+def test_shared_folder_is_the_marked_run(tmp_path):
+    run = tmp_path / "harvester" / "spec" / "pg" / "tt_sample_1"
+    run.mkdir(parents=True)
+    assert trim.shared_folder(run) is None
+    (tmp_path / "harvester" / ".signoff").write_text("")
+    assert trim.shared_folder(run) == (tmp_path / "harvester").resolve()
