@@ -22,7 +22,7 @@ that covers it. A finding whose test has not run yet says so.
      - The gate offset is charged from the RF swing and bled to the stage rail, so it
        collapses at rest.
      - leak bench at every corner prints each stage's reverse current and each
-       switch's gate-source voltage. Has run at every corner in the sign-off run named in the README: leakage_70c at most 31.1 nA (fast_hot), against 150 nA.
+       switch's gate-source voltage. Has run at every corner in the sign-off run named in the README: leakage_70c at most 31.1 nA (fast_hot), against 150 nA, with each stage's reverse current (22 nA a pair at fast_hot) and each switch's gate-source voltage printed.
    * - DR2
      - out_2450 at slow_cold: drift counted from a cold precharge includes the charge
        taken by coupling capacitors and gate bias, and can change sign.
@@ -47,7 +47,7 @@ that covers it. A finding whose test has not run yet says so.
      - Loop gain by double injection with the gate capacitance left on the OTA
        output.
      - stab bench: Tian's double injection against current injection alone at the
-       shunt drain, at the four (cext, ishunt) points. Has run at the twelve (corner, cext, ishunt) points of the sign-off run: the two methods agree within 0.2 degrees, and the worst margin is 80.6 degrees (slow_cold, 1 uF, 100 uA).
+       shunt drain, at the four (cext, ishunt) points. Has run at the twelve (corner, cext, ishunt) points of the sign-off run: the two methods agree within 0.16 degrees, and the worst margin is 80.6 degrees (slow_cold, 1 uF, 100 uA).
    * - DR5
      - quiescent at tt: the clamp's one supply pin carries the shunt, so a setpoint
        10 mV low reads 500 uA.
@@ -55,7 +55,7 @@ that covers it. A finding whose test has not run yet says so.
      - The shunt drain is its own port, VSHUNT, joined to VSTORE only in the top
        level. The iq bench feeds VSHUNT apart.
      - iq bench prints the current with the trim code stepped one either way.
-       Has run at tt: 256.7 nA in the sign-off run, and under 3 % change with the code one step either way.
+       Has run at tt: 256.7 nA in the sign-off run; 263.4 nA (+2.6 %) with the code one step up and 256.7 nA one step down.
    * - DR6
      - ref_startup: with the start-up device dead, a forced start made by an
        operating point lands in the same zero state and the row passes.
