@@ -19,17 +19,18 @@ SETPOINT = 1.2
 REFERENCE_SETTLE = 3e-3
 
 
-def housekeeping(code, supply="vstore", shunt="vstore", suffix="", core=trim.CORE_IC, level=1.2):
-    """Reference, divider, detector and clamp on one storage node, as the top level joins them."""
+def housekeeping(code, supply="vstore", shunt="vstore", suffix="", core=trim.CORE_IC, level=1.2, forced=True):
+    """Reference, divider, detector and clamp on one storage node, as the top level joins them;
+    the reference forced on at the storage level, unless it is to start by itself."""
     s = suffix
-    return [
+    lines = [
         f"xref{s} {supply} 0 {trim.strap(code, supply)} vref{s} pbias{s} ready{s} reference",
         f"xdivider{s} {supply} 0 tfall{s} trise{s} tclamp{s} divider",
         f"xdetector{s} {supply} 0 vref{s} trise{s} tfall{s} pbias{s} ready{s} pgood{s} detector",
         f"xclamp{s} {supply} {shunt} 0 vref{s} tclamp{s} pbias{s} ready{s} clamp",
         f"cmcu{s} pgood{s} 0 5p",
-        trim.forced_start(f"xref{s}", f"pbias{s}", level, core),
     ]
+    return lines + (trim.forced_start(f"xref{s}", f"pbias{s}", level, core) if forced else [])
 
 
 def pg_deck(header, netlist, code, core=trim.CORE_IC):
@@ -118,12 +119,12 @@ def startup_deck(header, netlist, code, tramp, core=trim.CORE_IC):
              # the shunt must stay off all the way up
              f"vearly early_source 0 pwl(0 0 {tramp * early / top} {early} {2 * tramp} {early})",
              "rearly early_source early 1k", "cearly early 0 1u", "vshunt early shunt 0"]
-    lines += [line for line in housekeeping(code, "early", "shunt", "_early") if not line.startswith(".ic")]
+    lines += housekeeping(code, "early", "shunt", "_early", forced=False)
     lines += [f"vforced forced 0 {top}",
               f"xforced forced 0 {trim.strap(code, 'forced')} vref_forced pbias_forced ready_forced reference",
               "xunit_forced unit_forced pbias_forced forced forced sg13_lv_pmos w=1u l=4u ng=1",
               "vunit_forced unit_forced 0 0",
-              trim.forced_start("xforced", "pbias_forced", top, core),
+              *trim.forced_start("xforced", "pbias_forced", top, core),
               ".control",
               f"tran {step} {stop} 0 {step}",
               "rusage time",

@@ -8,17 +8,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from harvester import port
+from harvester.results import typical_rf_figures
 
 OUT = pathlib.Path(__file__).resolve().parents[1] / "doc" / "plots"
 
 
 def power_split(spec, out):
-    runs = {"915 MHz, 0.9 V": "tt_freq_915000000.0_pin_dbm_-10_rload_50000.0_vstore_0.9",
-            "2.45 GHz, 0.7 V": "tt_freq_2450000000.0_pin_dbm_-10_rload_50000.0_vstore_0.7"}
     labels, rows = [], []
-    for label, name in runs.items():
-        figures = port.run(spec / "rf" / name)
+    for label, figures in typical_rf_figures(spec.parent).items():
         labels.append(label)
         rows.append([figures["p_loss_imn_uw"], figures["p_loss_rec_uw"], figures["p_out_dc_uw"]])
     rows = np.array(rows)

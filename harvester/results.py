@@ -16,15 +16,15 @@ import subprocess
 import sys
 import tomllib
 
-from harvester import cpu
+from harvester import cpu, spice
 from harvester.network import load_impedances
 from harvester.split import rows as split_rows
 
 README = pathlib.Path("README.md")
 DATASHEET = pathlib.Path("doc/datasheet.rst")
 
-# the rf runs at tt whose power terms are tabled, by band
-POWER_RUNS = {"915 MHz, VSTORE 0.9 V": "tt_freq_915000000.0_pin_dbm_-10_rload_50000.0_vstore_0.9",
+# the rf runs at tt whose power terms are tabled and plotted, by band
+TYPICAL_RF_RUNS = {"915 MHz, VSTORE 0.9 V": "tt_freq_915000000.0_pin_dbm_-10_rload_50000.0_vstore_0.9",
               "2.45 GHz, VSTORE 0.7 V": "tt_freq_2450000000.0_pin_dbm_-10_rload_50000.0_vstore_0.7"}
 POWER_TERMS = [("p_in_ac_uw", "P_IN,AC", "uW"), ("p_loss_imn_uw", "P_LOSS,IMN", "uW"),
                ("p_loss_rec_uw", "P_LOSS,REC", "uW"), ("p_out_dc_uw", "P_OUT,DC", "uW"),
@@ -96,25 +96,19 @@ def markdown(rows):
     return "\n".join(lines)
 
 
-def printed(log):
-    figures = {}
-    for line in log.read_text().splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                pass
-    return figures
-
-
-def power_rows(folder):
+def typical_rf_figures(folder):
+    """What the rf runs at tt printed, by band, from their command logs."""
     columns = {}
-    for band, run in POWER_RUNS.items():
+    for band, run in TYPICAL_RF_RUNS.items():
         log = folder / "spec" / "rf" / run / "command.log"
         if not log.is_file():
             raise ResultsError(f"no rf run {log}")
-        columns[band] = printed(log)
+        columns[band] = spice.printed(log.read_text())
+    return columns
+
+
+def power_rows(folder):
+    columns = typical_rf_figures(folder)
     rows = [["Term"] + list(columns)]
     for key, label, unit in POWER_TERMS:
         values = []

@@ -24,10 +24,12 @@ def environment():
 
 def nominal_header(text, temp=27):
     """The corner's header with its mismatch sections made nominal, at the given temperature.
-    Nothing random is left, so the sample's seed is set to 1 and every sample's nominal deck
-    is the same."""
+    Nothing random is left, so the sample's seed is set to 1; the run's conditions (.param lines)
+    are left out, since the cells take none (a cell that did would stop ngspice on an unknown
+    parameter). Every run of a corner thus gets the same nominal header."""
     text = re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text, flags=re.M)
     text = re.sub(r"^(\.option\b.*\bseed=)\d+", r"\g<1>1", text, flags=re.M)
+    text = re.sub(r"^\.param\b.*\n?", "", text, flags=re.M)
     text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp}", text, flags=re.M)
     if count != 1:
         raise SimulationError(f"header has {count} .temp lines, expected one")
@@ -63,9 +65,13 @@ def run(folder, name, deck):
         for fatal in ("Timestep too small", "simulation(s) aborted", "Error:", "ERROR"):
             if fatal in line:
                 raise SimulationError(f"'{line.strip()}' in {log}")
+    return printed(text)
+
+
+def printed(text):
+    """Figures printed as name = number; meas lines may go on with "at=" or "from= to=" after it."""
     figures = {}
     for line in text.splitlines():
-        # meas lines may go on with "at=" or "from= to=" after the value
         match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)", line)
         if match:
             figures[match.group(1)] = float(match.group(2))

@@ -20,30 +20,24 @@ CORE_STARTS = (0.15, 0.18, 0.12)
 # PBIAS sits this far below the storage node in the on state, over the corners
 PBIAS_DROP = 0.35
 
+# PBIAS is also held at its on level through a switch until RELEASE: when the operating point
+# at the .ic does not converge, ngspice falls back to a ramp from zero that drops the .ic, and
+# only the hold then keeps the start independent of the start-up device (seen with the start-up
+# device cut, where the .ic alone gave the zero state)
+RELEASE = 100e-6
+
 
 def forced_start(instance, pbias, supply, core=CORE_IC):
-    """The reference forced on at both ends of its loop (core node and PBIAS), with its start-up
-    latch (kick) released, so that the forced copy runs whether or not the start-up device works."""
-    return (f".ic v({instance}.core)={core} v({instance}.kick)=0 "
-            f"v({pbias})={supply - PBIAS_DROP:.4g}")
-
-
-# the trim search also holds PBIAS at its on level through a switch for the first RELEASE
-# seconds: when the operating point at the .ic does not converge, ngspice falls back to a ramp
-# from zero that loses the .ic, and only this hold then keeps the start independent of the
-# start-up device (seen with the start-up device cut, where the .ic alone gave the zero state)
-RELEASE = 100e-6
-HOLD_MODEL = ".model hold_switch sw vt=0.5 vh=0.1 ron=10k roff=1e15"
-
-
-def held_start(pbias, name):
-    """PBIAS joined to its on level until RELEASE, then left to the loop (10 kohm on, 1e15 ohm off)."""
-    return [f"shold_{name} {pbias} hold_level release 0 hold_switch"]
-
-
-def hold_sources(supply):
-    return [f"vhold_level hold_level 0 {supply - PBIAS_DROP:.4g}",
-            f"vrelease release 0 pwl(0 1 {RELEASE:.4g} 1 {1.1 * RELEASE:.4g} 0)", HOLD_MODEL]
+    """Lines that force one reference on at both ends of its loop (core node and PBIAS), with its
+    start-up latch (kick) released, so that it runs whether or not the start-up device works:
+    an .ic, and PBIAS held through a switch (10 kohm on, 1e15 ohm off) until RELEASE."""
+    level = f"{supply - PBIAS_DROP:.4g}"
+    tag = instance.replace(".", "_")
+    return [f".ic v({instance}.core)={core} v({instance}.kick)=0 v({pbias})={level}",
+            f"vhold_{tag} hold_{tag} 0 {level}",
+            f"vrelease_{tag} release_{tag} 0 pwl(0 1 {RELEASE:.4g} 1 {1.1 * RELEASE:.4g} 0)",
+            f"shold_{tag} {pbias} hold_{tag} release_{tag} 0 switch_{tag}",
+            f".model switch_{tag} sw vt=0.5 vh=0.1 ron=10k roff=1e15"]
 
 
 # a code whose VREF is under this has not held its start, and the search refuses
@@ -61,11 +55,10 @@ def strap(code, supply="vstore", ground="0"):
 def search_deck(header, netlist, core=CORE_IC):
     lines = ["trim search: VREF of every code on nominal models at 27 C", header,
              spice.NANOAMPERE_OPTIONS, f".include {netlist}", f"vstore vstore 0 {SUPPLY}",
-             "xdivider vstore 0 tfall trise tclamp divider"] + hold_sources(SUPPLY)
+             "xdivider vstore 0 tfall trise tclamp divider"]
     for code in CODES:
         lines.append(f"xref{code} vstore 0 {strap(code)} vref{code} pbias{code} ready{code} reference")
-        lines.append(forced_start(f"xref{code}", f"pbias{code}", SUPPLY, core))
-        lines += held_start(f"pbias{code}", str(code))
+        lines += forced_start(f"xref{code}", f"pbias{code}", SUPPLY, core)
     lines += [".control", "tran 2u 2m", "rusage time", "let ratio = v(trise)[length(v(trise))-1] / v(vstore)[length(v(vstore))-1]",
               'echo "ratio = $&ratio"']
     for code in CODES:

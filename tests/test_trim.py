@@ -34,13 +34,13 @@ def test_strap_is_msb_first():
     assert trim.strap(3) == "0 vstore vstore"
 
 
-def test_nominal_header_drops_mismatch_and_sets_27c():
+def test_nominal_header_drops_mismatch_and_conditions_and_sets_27c():
     text = spice.nominal_header(HEADER)
     assert "_mismatch" not in text
     assert "mos_ss\n" in text and "res_wcs\n" in text
     assert ".option seed=1\n" in text
     assert ".temp 27" in text and ".temp 70" not in text
-    assert spice.header_param(text, "vdd") == pytest.approx(0.9)
+    assert ".param" not in text and spice.header_param(text, "vdd") is None
 
 
 def test_header_without_temperature_fails():
@@ -61,6 +61,8 @@ def test_deck_key_ignores_the_run_comment_and_follows_the_netlist(tmp_path):
     other_sample = HEADER.replace("sample 3", "sample 4").replace("seed=3", "seed=4")
     nominal = spice.nominal_header(HEADER)
     assert trim.deck_key(nominal, netlist) == trim.deck_key(spice.nominal_header(other_sample), netlist)
+    other_condition = spice.nominal_header(HEADER + ".param ishunt=1e-05\n")
+    assert trim.deck_key(other_condition, netlist) == trim.deck_key(nominal, netlist)
     slow = spice.nominal_header(HEADER.replace("mos_ss", "mos_ff"))
     assert trim.deck_key(slow, netlist) != trim.deck_key(nominal, netlist)
     key = trim.deck_key(nominal, netlist)
