@@ -84,12 +84,11 @@ def shared_folder(folder):
 
 def deck_key(header, netlist):
     """Digest of everything the search's result depends on: the deck with the netlist's
-    contents in place of its path, comment lines left out."""
-    deck = search_deck(header, "NETLIST", CORE_STARTS[0])
+    contents in place of its path, comment lines of both left out (signoff's netlist names
+    the bench in its first comment)."""
+    deck = search_deck(header, "NETLIST", CORE_STARTS[0]) + "\n" + pathlib.Path(netlist).read_text()
     lines = [line for line in deck.splitlines() if not line.startswith("*")]
-    digest = hashlib.sha256("\n".join(lines).encode())
-    digest.update(pathlib.Path(netlist).read_bytes())
-    return digest.hexdigest()[:24]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()[:24]
 
 
 def run_search(folder, header, netlist):

@@ -66,6 +66,8 @@ def test_deck_key_ignores_the_run_comment_and_follows_the_netlist(tmp_path):
     slow = spice.nominal_header(HEADER.replace("mos_ss", "mos_ff"))
     assert trim.deck_key(slow, netlist) != trim.deck_key(nominal, netlist)
     key = trim.deck_key(nominal, netlist)
+    netlist.write_text("* The cells of bench clamp\n.subckt reference a b\n.ends\n")
+    assert trim.deck_key(nominal, netlist) == key
     netlist.write_text(".subckt reference a b c\n.ends\n")
     assert trim.deck_key(nominal, netlist) != key
 
