@@ -60,9 +60,9 @@ that covers it. A finding whose test has not run yet says so.
      - ref_startup: with the start-up device dead, a forced start made by an
        operating point lands in the same zero state and the row passes.
      - serious
-     - Forced start by .ic on the core node (and PBIAS held at its on level until
-       100 us), and the run is refused unless the forced core current and VREF are
-       valid.
+     - Forced start by .ic on the core node, and the run is refused unless the
+       forced core current and VREF are valid. The trim search that picks the code
+       also holds PBIAS until 100 us and refuses a dead reference.
      - Planted fault with the start-up device removed must fail the row.
        Has run: with the fault planted, the row reads 1.2 V (the top of the ramp) at all three corners and the faults check of the sign-off run passes; the intact design reads at most 0.550 V.
    * - DR7

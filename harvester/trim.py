@@ -20,24 +20,29 @@ CORE_STARTS = (0.15, 0.18, 0.12)
 # PBIAS sits this far below the storage node in the on state, over the corners
 PBIAS_DROP = 0.35
 
-# PBIAS is also held at its on level through a switch until RELEASE: when the operating point
-# at the .ic does not converge, ngspice falls back to a ramp from zero that drops the .ic, and
-# only the hold then keeps the start independent of the start-up device (seen with the start-up
-# device cut, where the .ic alone gave the zero state)
+# With hold, PBIAS is also held at its on level through a switch until RELEASE: when the
+# operating point at the .ic does not converge, ngspice falls back to a ramp from zero that
+# drops the .ic, and only the hold then keeps the start independent of the start-up device
+# (seen in the trim search with the start-up device cut, where the .ic alone gave the zero
+# state). The trim search, whose eight copies nothing else would start, uses it; the benches
+# keep the .ic alone, since the hold there made 4 of 240 pg and clamp samples stop on their
+# time step (doc/failures/trim-search-lost-start.rst).
 RELEASE = 100e-6
 
 
-def forced_start(instance, pbias, supply, core=CORE_IC):
+def forced_start(instance, pbias, supply, core=CORE_IC, hold=False):
     """Lines that force one reference on at both ends of its loop (core node and PBIAS), with its
-    start-up latch (kick) released, so that it runs whether or not the start-up device works:
-    an .ic, and PBIAS held through a switch (10 kohm on, 1e15 ohm off) until RELEASE."""
+    start-up latch (kick) released: an .ic, and with hold PBIAS joined to its on level through a
+    switch (10 kohm on, 1e15 ohm off) until RELEASE."""
     level = f"{supply - PBIAS_DROP:.4g}"
-    tag = instance.replace(".", "_")
-    return [f".ic v({instance}.core)={core} v({instance}.kick)=0 v({pbias})={level}",
-            f"vhold_{tag} hold_{tag} 0 {level}",
-            f"vrelease_{tag} release_{tag} 0 pwl(0 1 {RELEASE:.4g} 1 {1.1 * RELEASE:.4g} 0)",
-            f"shold_{tag} {pbias} hold_{tag} release_{tag} 0 switch_{tag}",
-            f".model switch_{tag} sw vt=0.5 vh=0.1 ron=10k roff=1e15"]
+    lines = [f".ic v({instance}.core)={core} v({instance}.kick)=0 v({pbias})={level}"]
+    if hold:
+        tag = instance.replace(".", "_")
+        lines += [f"vhold_{tag} hold_{tag} 0 {level}",
+                  f"vrelease_{tag} release_{tag} 0 pwl(0 1 {RELEASE:.4g} 1 {1.1 * RELEASE:.4g} 0)",
+                  f"shold_{tag} {pbias} hold_{tag} release_{tag} 0 switch_{tag}",
+                  f".model switch_{tag} sw vt=0.5 vh=0.1 ron=10k roff=1e15"]
+    return lines
 
 
 # a code whose VREF is under this has not held its start, and the search refuses
@@ -58,7 +63,7 @@ def search_deck(header, netlist, core=CORE_IC):
              "xdivider vstore 0 tfall trise tclamp divider"]
     for code in CODES:
         lines.append(f"xref{code} vstore 0 {strap(code)} vref{code} pbias{code} ready{code} reference")
-        lines += forced_start(f"xref{code}", f"pbias{code}", SUPPLY, core)
+        lines += forced_start(f"xref{code}", f"pbias{code}", SUPPLY, core, hold=True)
     lines += [".control", "tran 2u 2m", "rusage time", "let ratio = v(trise)[length(v(trise))-1] / v(vstore)[length(v(vstore))-1]",
               'echo "ratio = $&ratio"']
     for code in CODES:

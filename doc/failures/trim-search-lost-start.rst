@@ -11,10 +11,16 @@ copy in the start-up deck then ran code 3 at ss, gave VREF 0.446 V, and the run 
 refused. The intact design hid the same fallback, because its start-up device restarted
 the references after it.
 
-Fix: every forced start (trim search, settle runs, pg, clamp, iq and the forced copy of the
-start-up bench) now also holds PBIAS at its on level through a switch (10 kohm on, 1e15 ohm
-off) until 100 us, so the start no longer depends on the operating point or on the start-up
-device, and the trim search refuses a code whose VREF ends under 0.2 V. With the fault
+Fix: the trim search also holds each PBIAS at its on level through a switch (10 kohm on,
+1e15 ohm off) until 100 us, so its start no longer depends on the operating point or on the
+start-up device, and it refuses a code whose VREF ends under 0.2 V.
+
+The same hold was then tried in every forced start (settle runs, pg, clamp, iq and the forced
+copy of the start-up bench). In a whole sign-off run it made 4 of 240 pg and clamp samples
+stop: two on "timestep too small" at the storage node, two with an operating point that did
+not converge, and the retries from other core values could not help, since the hold brings
+every start to the same state. The benches therefore keep the .ic alone, as in the run the
+README names, and only the trim search holds PBIAS. With the fault
 planted, `signoff sim signoff/harvester.toml startup` then gave vready 1.2 V (the top of
 the ramp, a fail) at tt, slow_cold and fast_hot with the forced copies valid
 (VREF 0.403 to 0.418 V, core 19.8 to 20.9 nA); the intact design gave 0.550 V at

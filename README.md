@@ -1,6 +1,6 @@
 # Dual-band RF energy-harvesting front end in IHP SG13G2
 
-This IP converts RF power at 915 MHz or 2.45 GHz, taken from a 50 ohm antenna port, into charge on a storage node (VSTORE) that powers a battery-less sensor microcontroller. An off-chip transformer balun (coupling 0.8) and a dual-band two-section LC match, both with inductors of Q 10, drive a four-stage cross-coupled differential-drive (CCDD) rectifier on the chip. Each rectifier switch takes its gate offset from the RF swing itself (threshold self-compensation), so the offset collapses with no RF and the rectifier leaks only nanoamperes at rest. A shunt clamp holds VSTORE at 1.2 V, a hysteretic comparator flags power good, and a self-biased MOS-only reference with three trim pins sets both thresholds through one rhigh divider.
+This IP converts RF power at 915 MHz or 2.45 GHz, taken from a 50 ohm antenna port, into charge on a storage node (VSTORE) that powers a battery-less sensor microcontroller. An off-chip transformer balun (coupling 0.8) and a dual-band two-section LC match, both with inductors of Q 10, drive a four-stage cross-coupled differential-drive (CCDD) rectifier on the chip. Each rectifier switch takes its gate offset from the RF swing itself (threshold self-compensation), and bleed stacks discharge it when the RF stops; with no RF the rectifier and the clamp shunt leak at most 31 nA at 70 C (leakage_70c). A shunt clamp holds VSTORE at 1.2 V, a hysteretic comparator flags power good, and a self-biased MOS-only reference with three trim pins sets both thresholds through one rhigh divider.
 
 ```
  antenna 50R -> [balun k=0.8] -> [differential two-section match] =RFP/RFN=> [rectifier] --> VSTORE --+--> microcontroller
@@ -89,7 +89,7 @@ and the tests, the project's test command that `.ci/run` calls, run with
 |---|---|
 | `xschem/` | leaf cells as xschem schematics with their symbols: rectifier, reference, divider, detector, clamp |
 | `spice/` | hand-written levels above them: `harvester` (top level, joins VSHUNT to VSTORE, RF pad estimate) and `application` (off-chip balun and match, written by the synthesis) |
-| `benches/` | ngspice decks: rf (run through the trim search), leak, stab |
+| `benches/` | ngspice decks: leak (run as it is), rf and stab (templates that `harvester.bench` fills with the corner's trim code and the settled state) |
 | `harvester/` | Python: port measurement (`port`), network synthesis and loss split (`network`, `split`), trim search (`trim`), command benches (`bench`), CPU and plot helpers |
 | `signoff/` | the configuration, the locked limits copy, `pending` |
 | `tests/` | pytest tests, `cases/` (synthetic runs, with their generator), `faults/` (planted bugs) |
