@@ -7,9 +7,9 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = rectifier reference divider detector clamp
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
-BENCHES = rf leak pg clamp iq stab startup
+BENCHES = rf leak pg clamp iq stab startup trim
 
-.PHONY: all netlists tests typical check signoff synthesis split lock pending $(BENCHES:%=bench-%) clean
+.PHONY: all netlists tests typical check signoff synthesis split trim lock pending $(BENCHES:%=bench-%) clean
 
 all: netlists
 
@@ -44,6 +44,12 @@ synthesis: netlists
 
 split:
 	$(PYTHON) -m harvester.network split
+
+# trim code of each process: the search at each corner, written to harvester/trim_table.json;
+# the bench's rows fail while the table is missing or stale, and the writer checks every run
+trim: netlists
+	-signoff sim $(CONFIG) trim --out build/trim
+	$(PYTHON) -m harvester.trim table build/trim
 
 lock:
 	signoff lock

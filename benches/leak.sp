@@ -1,5 +1,6 @@
 leak bench: rectifier reverse leakage with no rf, storage held
-.param temp=70 vstore=1.0
+.param temp=70 vstore=1.0 code=3 core=0.15
+.include benches/straps.spice
 .temp {temp}
 
 * rf pins at rest, biased to ground as in the application
@@ -15,19 +16,16 @@ vrect hold vstore 0
 * their own, so only the shunt's drain current counts
 vshunt hold shunt 0
 vhousekeeping hk 0 {vstore}
-xref hk 0 0 hk hk vref pbias ready reference
+xstraps hk 0 trim2 trim1 trim0 straps code={code}
+xref hk 0 trim2 trim1 trim0 vref pbias ready reference
 xdivider hk 0 tfall trise tclamp divider
 xclamp hk shunt 0 vref tclamp pbias ready clamp
-.ic v(xref.core)=0.15
+.ic v(xref.core)={core} v(xref.kick)=0 v(pbias)={vstore - 0.35}
 
 .control
 save i(vrect) i(vshunt) v(ready) v(xclamp.gate) v(vstore) v(x1.rail1) v(x1.rail2) v(x1.rail3)
 + v(x1.gna1) v(x1.gna2) v(x1.gna3) v(x1.gna4) v(x1.gnb1) v(x1.gnb2) v(x1.gnb3) v(x1.gnb4)
 + v(x1.gpa1) v(x1.gpa2) v(x1.gpa3) v(x1.gpa4) v(x1.gpb1) v(x1.gpb2) v(x1.gpb3) v(x1.gpb4)
-+ @n.x1.xmna1.nsg13_lv_nmos[ids] @n.x1.xmnb1.nsg13_lv_nmos[ids] @n.x1.xmna2.nsg13_lv_nmos[ids] @n.x1.xmnb2.nsg13_lv_nmos[ids]
-+ @n.x1.xmna3.nsg13_lv_nmos[ids] @n.x1.xmnb3.nsg13_lv_nmos[ids] @n.x1.xmna4.nsg13_lv_nmos[ids] @n.x1.xmnb4.nsg13_lv_nmos[ids]
-+ @n.x1.xmpa1.nsg13_lv_pmos[ids] @n.x1.xmpb1.nsg13_lv_pmos[ids] @n.x1.xmpa2.nsg13_lv_pmos[ids] @n.x1.xmpb2.nsg13_lv_pmos[ids]
-+ @n.x1.xmpa3.nsg13_lv_pmos[ids] @n.x1.xmpb3.nsg13_lv_pmos[ids] @n.x1.xmpa4.nsg13_lv_pmos[ids] @n.x1.xmpb4.nsg13_lv_pmos[ids]
 
 * the rails settle through nanoamps into picofarads, far too slowly for a
 * transient from zero, so start from the operating point and check it holds
@@ -41,36 +39,6 @@ meas tran shunt_gate_v avg v(xclamp.gate) from=1u to=2u
 meas tran ready_v avg v(ready) from=1u to=2u
 let leak = (irect + ishunt)*1e9
 echo "leak_na = $&leak"
-
-* reverse current of each stage, out of the upper rail and into the lower rail
-let inn1 = @n.x1.xmna1.nsg13_lv_nmos[ids] + @n.x1.xmnb1.nsg13_lv_nmos[ids]
-let ipp1 = @n.x1.xmpa1.nsg13_lv_pmos[ids] + @n.x1.xmpb1.nsg13_lv_pmos[ids]
-meas tran in1 avg inn1 from=1u to=2u
-meas tran ip1 avg ipp1 from=1u to=2u
-let nsw = in1*1e9
-let psw = ip1*1e9
-echo "irev_stage1_na = $&psw (pmos pair), $&nsw (nmos pair)"
-let inn2 = @n.x1.xmna2.nsg13_lv_nmos[ids] + @n.x1.xmnb2.nsg13_lv_nmos[ids]
-let ipp2 = @n.x1.xmpa2.nsg13_lv_pmos[ids] + @n.x1.xmpb2.nsg13_lv_pmos[ids]
-meas tran in2 avg inn2 from=1u to=2u
-meas tran ip2 avg ipp2 from=1u to=2u
-let nsw = in2*1e9
-let psw = ip2*1e9
-echo "irev_stage2_na = $&psw (pmos pair), $&nsw (nmos pair)"
-let inn3 = @n.x1.xmna3.nsg13_lv_nmos[ids] + @n.x1.xmnb3.nsg13_lv_nmos[ids]
-let ipp3 = @n.x1.xmpa3.nsg13_lv_pmos[ids] + @n.x1.xmpb3.nsg13_lv_pmos[ids]
-meas tran in3 avg inn3 from=1u to=2u
-meas tran ip3 avg ipp3 from=1u to=2u
-let nsw = in3*1e9
-let psw = ip3*1e9
-echo "irev_stage3_na = $&psw (pmos pair), $&nsw (nmos pair)"
-let inn4 = @n.x1.xmna4.nsg13_lv_nmos[ids] + @n.x1.xmnb4.nsg13_lv_nmos[ids]
-let ipp4 = @n.x1.xmpa4.nsg13_lv_pmos[ids] + @n.x1.xmpb4.nsg13_lv_pmos[ids]
-meas tran in4 avg inn4 from=1u to=2u
-meas tran ip4 avg ipp4 from=1u to=2u
-let nsw = in4*1e9
-let psw = ip4*1e9
-echo "irev_stage4_na = $&psw (pmos pair), $&nsw (nmos pair)"
 
 * gate-source voltage of each switch in mV
 let lo1 = 0

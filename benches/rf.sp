@@ -5,6 +5,7 @@ rf bench: whole chain from the 50 ohm port, storage held then free for 300 cycle
 .param holdcycles={max(100, ceil(200e-9*freq))}
 .param thold={holdcycles*period}
 .param offset={freq < 1.5e9 ? 0.38 : 0.35}
+.param code=3
 .param vopen={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 .csparam freq={freq}
 .csparam pin_dbm={pin_dbm}
@@ -15,6 +16,7 @@ rf bench: whole chain from the 50 ohm port, storage held then free for 300 cycle
 
 .include spice/application.spice
 .include spice/harvester.spice
+.include benches/straps.spice
 
 * antenna port
 vsrc src 0 sin(0 {vopen} {freq})
@@ -22,10 +24,11 @@ rsrc src port_s 50
 vport port_s port 0
 xapp port rfp_s rfn_s application freq={freq}
 
-* chip, trim pins strapped to code 3, PGOOD into the microcontroller's input
+* chip, trim pins strapped to the corner's code, PGOOD into the microcontroller's input
 vpinp rfp_s rfp 0
 vpinn rfn_s rfn 0
-xchip rfp rfn vstore 0 0 vstore vstore pgood harvester
+xchip rfp rfn vstore 0 trim2 trim1 trim0 pgood harvester
+xstraps vstore 0 trim2 trim1 trim0 straps code={code}
 cmcu pgood 0 5p
 
 * storage pin, reservoir stand-in, load, and the held source with its release switch
@@ -37,10 +40,10 @@ shold hold out release 0 holdswitch
 vrelease release 0 pwl(0 1 {thold} 1 {thold+period/10} 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 
-* operating state at the start of the held phase
+* operating state at the start of the held phase; the bench adds the reference's settled
+* state at this storage level
 .ic v(out)={vstore} v(vstore)={vstore}
 .ic v(xchip.xrect.rail1)={vstore/4} v(xchip.xrect.rail2)={vstore/2} v(xchip.xrect.rail3)={3*vstore/4}
-.ic v(xchip.xref.core)=0.15
 .ic v(xchip.xrect.gna1)={0+offset} v(xchip.xrect.gnb1)={0+offset} v(xchip.xrect.gpa1)={1*vstore/4-offset} v(xchip.xrect.gpb1)={1*vstore/4-offset}
 .ic v(xchip.xrect.gna2)={1*vstore/4+offset} v(xchip.xrect.gnb2)={1*vstore/4+offset} v(xchip.xrect.gpa2)={2*vstore/4-offset} v(xchip.xrect.gpb2)={2*vstore/4-offset}
 .ic v(xchip.xrect.gna3)={2*vstore/4+offset} v(xchip.xrect.gnb3)={2*vstore/4+offset} v(xchip.xrect.gpa3)={3*vstore/4-offset} v(xchip.xrect.gpb3)={3*vstore/4-offset}

@@ -9,11 +9,13 @@ cstore vstore 0 {cext}
 rload vstore 0 50k
 isupply 0 vstore dc {1.2/50k + ishunt}
 
-* divider and reference, trim pins at code 3, the reference started on by .ic
+* divider and reference, trim pins strapped to the corner's code; .ic does not reach an
+* operating point, so the bench gives the regulated state of this corner as a node set
+.param code=3
+.include benches/straps.spice
 xdivider vstore 0 tfall trise tclamp divider
-xref vstore 0 0 vstore vstore vref pbias ready reference
-* .ic does not reach an operating point, so the on state is given as a node set
-.nodeset v(xref.core)=0.15 v(xref.kick)=0 v(pbias)=0.85 v(vref)=0.4 v(vstore)=1.2 v(drain)=1.2
+xstraps vstore 0 trim2 trim1 trim0 straps code={code}
+xref vstore 0 trim2 trim1 trim0 vref pbias ready reference
 
 * clamp with the loop opened between VSHUNT and VSTORE
 * The shunt gate is internal to the cell, so the probe sits at the shunt drain.

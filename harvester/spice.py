@@ -46,6 +46,21 @@ def header_param(text, name):
     return float(match.group(1)) if match else None
 
 
+def deck(bench, header, netlist, params=None, lines=()):
+    """benches/BENCH.sp with the run's header and cells after its title line, and after its
+    body the run's conditions (the header's .param lines, which must override the deck's
+    defaults), the bench's own parameters and any further lines such as a settled state."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    title, body = text.split("\n", 1)
+    ends = list(re.finditer(r"^\.end\s*$", body, flags=re.M))
+    if not ends:
+        raise SimulationError(f"benches/{bench}.sp has no .end line")
+    conditions = re.findall(r"^\.param\b.*$", header, flags=re.M)
+    tail = conditions + [f".param {name}={value}" for name, value in (params or {}).items()] + list(lines)
+    end = ends[-1].start()
+    return "\n".join([title, header, f".include {netlist}", body[:end] + "\n".join(tail + [body[end:]])])
+
+
 def run(folder, name, deck):
     """Writes and runs one deck; returns the figures it printed as name = number."""
     folder = pathlib.Path(folder)
