@@ -1,7 +1,7 @@
 """Command benches: the decks under benches/ with the corner's trim code, the run's conditions
 and, where a deck starts from it, the settled state of the same corner and sample.
 
-    python3 -m harvester.bench rf|stab|pg|clamp|iq|startup|leak|leak_stages|trim
+    python3 -m harvester.bench rf|stab|pg|clamp|iq|startup|leak|leak_stages|shunt|trim
 """
 
 import os
@@ -18,6 +18,7 @@ FIGURES = {
     "startup": ("vready_v", "forced_vref_v", "forced_unit_na", "pgood_early_v", "shunt_early_ua"),
     "leak": ("leak_na", "shunt_leak_na", "shunt_gate_v", "ready_v")
     + tuple(f"vgs_m{kind}{side}{stage}_mv" for stage in range(1, 5) for kind in "np" for side in "ab"),
+    "shunt": ("ishunt_ua", "gate_v", "vref_v"),
     "leak_stages": ("leak_na",) + tuple(f"irev_{kind}{stage}_na" for stage in range(1, 5) for kind in ("pmos", "nmos")),
     "stab": ("vstore_op_v", "ishunt_op_ua", "loop_gain_dc", "fc_hz", "pm_tian_deg", "pm_current_deg",
              "pm_diff_deg", "pm_deg"),
@@ -89,7 +90,7 @@ def trim_bench(folder, header, netlist, process):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    kinds = ("rf", "stab", "pg", "clamp", "iq", "startup", "leak", "leak_stages", "trim")
+    kinds = ("rf", "stab", "pg", "clamp", "iq", "startup", "leak", "leak_stages", "shunt", "trim")
     if len(argv) != 1 or argv[0] not in kinds:
         print(f"usage: python3 -m harvester.bench {'|'.join(kinds)}", file=sys.stderr)
         return 2

@@ -1,0 +1,41 @@
+held: output current of the rectifier into the storage node held at vstore, from the 50 ohm port
+.param freq=915e6 pin_dbm=-10 vstore=0.9
+.param period={1/freq}
+* the gate bias settles with a time constant near 110 ns, so the hold lasts 100 cycles or 200 ns
+.param holdcycles={max(100, ceil(200e-9*freq))}
+.param offset={freq < 1.5e9 ? 0.38 : 0.35}
+.csparam period={period}
+.csparam holdcycles={holdcycles}
+
+.include spice/application.spice
+.include spice/harvester.spice
+
+* antenna port, application and RF pads
+vsrc src 0 sin(0 {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))} {freq})
+rsrc src port 50
+xapp port rfp rfn application freq={freq}
+xpads rfp rfn 0 rfpads
+
+* rectifier into the held storage node
+x1 rfp rfn vstore 0 rectifier
+vhold vstore 0 {vstore}
+
+* stage rails and gate bias at their operating state
+.ic v(x1.rail1)={vstore/4} v(x1.rail2)={vstore/2} v(x1.rail3)={3*vstore/4}
+.ic v(x1.gna1)={0+offset} v(x1.gnb1)={0+offset} v(x1.gpa1)={1*vstore/4-offset} v(x1.gpb1)={1*vstore/4-offset}
+.ic v(x1.gna2)={1*vstore/4+offset} v(x1.gnb2)={1*vstore/4+offset} v(x1.gpa2)={2*vstore/4-offset} v(x1.gpb2)={2*vstore/4-offset}
+.ic v(x1.gna3)={2*vstore/4+offset} v(x1.gnb3)={2*vstore/4+offset} v(x1.gpa3)={3*vstore/4-offset} v(x1.gpb3)={3*vstore/4-offset}
+.ic v(x1.gna4)={3*vstore/4+offset} v(x1.gnb4)={3*vstore/4+offset} v(x1.gpa4)={4*vstore/4-offset} v(x1.gpb4)={4*vstore/4-offset}
+
+.control
+save i(vhold)
+let step = period/50
+let stop = holdcycles*period
+let from = stop - 20*period
+tran $&step $&stop 0 $&step
+rusage time
+meas tran i_out avg i(vhold) from=$&from to=$&stop
+let i_out_ua = 1e6*i_out
+echo "i_out_ua = $&i_out_ua"
+.endc
+.end
