@@ -51,7 +51,7 @@ vrelease release 0 pwl(0 1 {thold} 1 {thold+period/10} 0)
 
 .control
 save v(src) v(port) i(vport) v(rfp) v(rfn) i(vpinp) i(vpinn) v(out) i(vstorepin) i(vhold)
-let points = 80
+let points = 50
 let step = period/points
 let stop = (holdcycles + 300)*period
 tran $&step $&stop 0 $&step

@@ -28,6 +28,8 @@ COUPLING = 0.8
 INDUCTOR_Q = 10.0
 BIAS_OHMS = 1e6
 BANDS = (915e6, 2.45e9)
+# storage level of each band's rf rows, at which the chip impedance is measured
+BAND_LEVELS = ((915e6, 0.9), (2.45e9, 0.7))
 L_RANGE = (0.3e-9, 300e-9)
 C_RANGE = (0.05e-12, 50e-12)
 
@@ -129,7 +131,7 @@ def measure(path=IMPEDANCE):
     """Chip impedance at the pins from the held phase of rf runs at tt, pads included."""
     from harvester import port
     loads = {}
-    for freq, vstore in ((915e6, 0.9), (2.45e9, 0.7)):
+    for freq, vstore in BAND_LEVELS:
         out = ROOT / "build" / "synthesis" / f"{freq / 1e6:g}MHz"
         command = ["signoff", "sim", "signoff/harvester.toml", "rf", "--corner", "tt", "--out", str(out),
                    "--at", f"freq={freq:g}", "--at", "pin_dbm=-10", "--at", f"vstore={vstore}",
@@ -142,7 +144,8 @@ def measure(path=IMPEDANCE):
         loads[freq] = complex(figures["z_chip_re"], figures["z_chip_im"])
     data = {"source": "held phase of the rf bench at tt, -10 dBm (915 MHz at 0.9 V, 2.45 GHz at 0.7 V), "
                       "written by python3 -m harvester.network measure",
-            "bands": {f"{freq}": {"re": round(z.real, 2), "im": round(z.imag, 2)} for freq, z in loads.items()}}
+            "bands": {f"{freq}": {"re": round(z.real, 2), "im": round(z.imag, 2), "pin_dbm": -10, "vstore": vstore}
+                      for (freq, vstore), z in zip(BAND_LEVELS, loads.values())}}
     pathlib.Path(path).write_text(json.dumps(data, indent=2) + "\n")
     return loads
 

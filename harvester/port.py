@@ -5,8 +5,10 @@ cycles of the held phase (rf_hold.data) and the last cycles of the free run
 (rf_free.data), with its conditions in rf.params.
 """
 
+import json
 import math
 import os
+import pathlib
 import sys
 
 import numpy as np
@@ -18,6 +20,7 @@ HOLD_AGREEMENT = 0.02
 COLUMNS = ("time", "v_src", "v_port", "i_port", "v_rfp", "v_rfn", "i_rfp",
            "i_rfn", "v_store", "i_store", "i_hold")
 PARAMS = ("freq", "pin_dbm", "vstore", "rload")
+IMPEDANCE = pathlib.Path(__file__).resolve().parent / "chip_impedance.json"
 
 
 class MeasurementError(Exception):
@@ -156,11 +159,26 @@ def measure(params, hold, free):
     }
 
 
-def run(folder):
+def impedance_shift(params, z_chip, path=IMPEDANCE):
+    """How far, in percent, the chip impedance lies from the one that the application network
+    was synthesized for, where the run's band, power and storage level are those it was
+    measured at; None for any other run."""
+    data = json.loads(pathlib.Path(path).read_text())
+    for freq, entry in data["bands"].items():
+        if (math.isclose(float(freq), params["freq"]) and math.isclose(entry["pin_dbm"], params["pin_dbm"])
+                and math.isclose(entry["vstore"], params["vstore"])):
+            z_synthesized = complex(entry["re"], entry["im"])
+            return 100.0 * abs(z_chip - z_synthesized) / abs(z_synthesized)
+    return None
+
+
+def run(folder, impedance=IMPEDANCE):
     params = read_params(os.path.join(folder, "rf.params"))
     hold = read_window(os.path.join(folder, "rf_hold.data"))
     free = read_window(os.path.join(folder, "rf_free.data"))
     figures = measure(params, hold, free)
+    figures["z_chip_shift_pct"] = impedance_shift(params, complex(figures["z_chip_re"], figures["z_chip_im"]),
+                                                  impedance)
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.6g}")

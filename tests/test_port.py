@@ -1,3 +1,4 @@
+import json
 import math
 import pathlib
 import tomllib
@@ -87,3 +88,24 @@ def test_free_window_read_as_held_window_fails():
     free = port.read_window(folder / "rf_free.data")
     with pytest.raises(port.MeasurementError, match="held window"):
         port.measure(params, free, free)
+
+
+def test_impedance_shift_against_the_synthesized_chip(tmp_path):
+    folder = CASES / "resistive"
+    z_case = 1.0 / (1.0 / 3000.0 + 2j * math.pi * 915e6 * 100e-15)
+    path = tmp_path / "chip_impedance.json"
+
+    def write(z, freq=915e6, vstore=0.9):
+        entry = {"re": z.real, "im": z.imag, "pin_dbm": -10, "vstore": vstore}
+        path.write_text(json.dumps({"bands": {f"{freq}": entry}}))
+
+    write(z_case)
+    assert port.run(folder, path)["z_chip_shift_pct"] == pytest.approx(0.0, abs=0.1)
+    write(2 * z_case)
+    assert port.run(folder, path)["z_chip_shift_pct"] == pytest.approx(50.0, rel=1e-2)
+    write(0.5 * z_case)
+    assert port.run(folder, path)["z_chip_shift_pct"] == pytest.approx(100.0, rel=1e-2)
+    write(z_case, vstore=0.7)
+    assert port.run(folder, path)["z_chip_shift_pct"] is None
+    write(z_case, freq=2.45e9)
+    assert port.run(folder, path)["z_chip_shift_pct"] is None
