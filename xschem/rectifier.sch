@@ -12,25 +12,25 @@ C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=RFP}
 C {devices/iopin.sym} -600 -370 0 0 {name=p2 lab=RFN}
 C {devices/iopin.sym} -600 -340 0 0 {name=p3 lab=VSTORE}
 C {devices/iopin.sym} -600 -310 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCA[4:1]
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCA[8:1]
 model=cap_cmim
-w=18.2u
-l=18.2u
+w=12.87u
+l=12.87u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=a4,a3,a2,a1}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=RFP,RFP,RFP,RFP}
-T {0.5 pf: node swing near the pin swing} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CCB[4:1]
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=a4,a4,a3,a3,a2,a2,a1,a1}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=RFP,RFP,RFP,RFP,RFP,RFP,RFP,RFP}
+T {0.5 pf: node swing near the pin swing, two units a stage for the a b / b a array} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CCB[8:1]
 model=cap_cmim
-w=18.2u
-l=18.2u
+w=12.87u
+l=12.87u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 -30 0 1 {name=l3 lab=b4,b3,b2,b1}
-C {devices/lab_pin.sym} 700 30 0 1 {name=l4 lab=RFN,RFN,RFN,RFN}
+C {devices/lab_pin.sym} 700 -30 0 1 {name=l3 lab=b4,b4,b3,b3,b2,b2,b1,b1}
+C {devices/lab_pin.sym} 700 30 0 1 {name=l4 lab=RFN,RFN,RFN,RFN,RFN,RFN,RFN,RFN}
 T {bottom plate on the pin side} 760 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPA4
 l=0.13u
@@ -928,37 +928,21 @@ C {devices/lab_pin.sym} 4510 3200 0 0 {name=l279 lab=hpb4}
 C {devices/lab_pin.sym} 4550 3200 0 1 {name=l280 lab=VSTORE}
 C {sg13g2_pr/cap_cmim.sym} 2800 1200 0 0 {name=CR[3:1]
 model=cap_cmim
-w=36.5u
-l=36.5u
+w=58.4u
+l=22.81u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2800 1170 0 1 {name=l281 lab=rail3,rail2,rail1}
 C {devices/lab_pin.sym} 2800 1230 0 1 {name=l282 lab=VSS,VSS,VSS}
-T {2 pf: about 10 mv rail ripple at 20 ua, 915 mhz} 2860 1190 0 0 0.2 0.2 {}
+T {2 pf: about 10 mv rail ripple at 20 ua, 915 mhz; three side by side span the cell} 2860 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 1200 0 0 {name=CST[7:0]
 model=cap_cmim
-w=40.8u
-l=40.8u
+w=44.25u
+l=37.6u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3500 1170 0 1 {name=l283 lab=VSTORE,VSTORE,VSTORE,VSTORE,VSTORE,VSTORE,VSTORE,VSTORE}
 C {devices/lab_pin.sym} 3500 1230 0 1 {name=l284 lab=VSS,VSS,VSS,VSS,VSS,VSS,VSS,VSS}
-T {8 x 2.5 pf = 20 pf on the storage node} 3560 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 1200 0 0 {name=CWP model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 1170 0 1 {name=l285 lab=RFP}
-C {devices/lab_pin.sym} 4200 1230 0 1 {name=l286 lab=VSS}
-T {pin feed to four coupling caps} 4260 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4900 1200 0 0 {name=CWN model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 4900 1170 0 1 {name=l287 lab=RFN}
-C {devices/lab_pin.sym} 4900 1230 0 1 {name=l288 lab=VSS}
-T {same as cwp} 4960 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 1400 0 0 {name=CWA[4:1] model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 1370 0 1 {name=l289 lab=a4,a3,a2,a1}
-C {devices/lab_pin.sym} 4200 1430 0 1 {name=l290 lab=VSS}
-T {switch node routing} 4260 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4900 1400 0 0 {name=CWB[4:1] model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 4900 1370 0 1 {name=l291 lab=b4,b3,b2,b1}
-C {devices/lab_pin.sym} 4900 1430 0 1 {name=l292 lab=VSS}
-T {same as cwa} 4960 1390 0 0 0.2 0.2 {}
+T {8 x 2.5 pf = 20 pf on the storage node; four side by side span the cell} 3560 1190 0 0 0.2 0.2 {}
