@@ -1,4 +1,4 @@
-# the whole flow from a fresh clone: make netlists, make tests, make signoff
+# the whole flow from a fresh clone: make netlists, make layout, make tests, make signoff
 
 PYTHON ?= python3
 CORNER ?= tt
@@ -9,7 +9,9 @@ CELLS = rectifier reference divider detector clamp
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 BENCHES = rf leak pg clamp iq stab startup
 
-.PHONY: all netlists tests typical check signoff synthesis split lock pending $(BENCHES:%=bench-%) clean
+LAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all netlists layout tests typical check signoff synthesis split lock pending $(BENCHES:%=bench-%) clean
 
 all: netlists
 
@@ -20,6 +22,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+# the drawn core: build/layout/*.gds and the committed doc/plots/layout_*.png
+layout:
+	$(LAYOUT_ENV) klayout -zz -r layout/core.py
 
 $(BENCHES:%=bench-%): bench-%: netlists
 	signoff sim $(CONFIG) $* --corner $(CORNER)
@@ -32,7 +38,7 @@ typical: netlists
 	signoff sim $(CONFIG) rf --corner tt
 
 # CI: netlists, tests, then every configuration whole; the pending list is printed either way
-check: netlists tests
+check: netlists layout tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; exit $$status
 
@@ -48,7 +54,7 @@ split:
 lock:
 	signoff lock
 
-signoff: netlists
+signoff: netlists layout
 	for config in $(CONFIGS); do signoff run $$config; done
 
 pending:

@@ -121,6 +121,7 @@ class Row:
             place(cell, name, params, x, y)
         gate_y = {net: y - 0.8 - TRACK_PITCH * level for net, level in self.gate_levels.items()}
         drain_y = {net: y + self.width + 0.45 + TRACK_PITCH * level for net, level in self.drain_levels.items()}
+        self.gate_y, self.drain_y = gate_y, drain_y
         for spans, heights in ((self.below, gate_y), (self.above, drain_y)):
             for net, (left, right) in spans.items():
                 box(cell, "Metal2", left - 0.145, heights[net] - 0.1, right + 0.145, heights[net] + 0.1)
@@ -161,8 +162,7 @@ def pack(spans):
 
 def trunks_draw(cell, joints, width=0.3):
     for (net, x), heights in joints.items():
-        if len(heights) > 1:
-            box(cell, "Metal3", x - width / 2, min(heights) - 0.1, x + width / 2, max(heights) + 0.1)
+        box(cell, "Metal3", x - width / 2, min(heights) - 0.3, x + width / 2, max(heights) + 0.3)
 
 
 def well(cell, x1, y1, x2, y2):
@@ -366,7 +366,6 @@ def rectifier():
     joints = collections.defaultdict(list)
     found = {}
     tops = [stage(cell, k, joints, found)[1] for k in range(1, 5)]
-    print("gate capacitor tops", tops)
     assert max(tops) < SHEET - 0.8, tops
 
     # the pins' pair on TopMetal2, under the arrays and clear of every rail
@@ -408,9 +407,140 @@ def rectifier():
     return cell
 
 
+# clamp
+
+CLAMP = {
+    "tail": {"w": 1.0, "l": 4.0, "units": 3},
+    "pair": {"w": 2.0, "l": 2.0},
+    "mirror": {"w": 1.0, "l": 8.0},
+    "shunt": {"w": 8.0, "l": 0.13, "fingers": 4},
+    "pulldown": {"w": 0.3, "l": 0.13},
+    "inverter": {"w": 0.3, "l": 0.13},
+}
+CLAMP_SIZE = 40.0
+
+
+def clamp():
+    cell = layout.create_cell("clamp")
+    joints = collections.defaultdict(list)
+    tail, pair, mirror = CLAMP["tail"], CLAMP["pair"], CLAMP["mirror"]
+    shunt, pulldown, inverter = CLAMP["shunt"], CLAMP["pulldown"], CLAMP["inverter"]
+
+    # pair and mirror are split in two fingers a side, A B B A, with a dummy at each end
+    half_pair, half_mirror = pair["w"] / 2, mirror["w"] / 2
+    dummy_p = ([("VSTORE", half_pair, pair["l"])], ["VSTORE", "VSTORE"])
+    dummy_n = ([("VSS", half_mirror, mirror["l"])], ["VSS", "VSS"])
+    quad = [("TCLAMP", half_pair, pair["l"]), ("VREF", half_pair, pair["l"]), ("VREF", half_pair, pair["l"]), ("TCLAMP", half_pair, pair["l"])]
+    tail_fingers = [("PBIAS", tail["w"], tail["l"])] * tail["units"]
+    tail_diffs = [("VSTORE", "tail")[index % 2] for index in range(tail["units"] + 1)]
+    row_p = Row("pmos", 1.0, [("tap", "VSTORE"), dummy_p, ("gap", -0.5),
+                              (quad, ["mirror", "tail", "gate", "tail", "mirror"]), ("gap", -0.5), dummy_p,
+                              (tail_fingers, tail_diffs),
+                              ([("READY", inverter["w"], inverter["l"])], ["VSTORE", "ready_n"]), ("tap", "VSTORE")])
+    # the mirror as a cross-coupled quad over two rows
+    rows_n = []
+    for first, second in (("mirror", "gate"), ("gate", "mirror")):
+        fingers = [("mirror", half_mirror, mirror["l"])] * 2
+        rows_n.append(Row("nmos", 1.0, [("tap", "VSS"), dummy_n, ("gap", -0.5), (fingers, [first, "VSS", second]),
+                                        ("gap", -0.5), dummy_n, ("tap", "VSS")]))
+
+    # shunt: drains down to the VSHUNT edge, sources up, one poly bar for the gates
+    count = shunt["fingers"]
+    width, length = shunt["w"] / count, shunt["l"]
+    pitch = length + 0.38
+    drains = [x for row in rows_n + [row_p] for net, x, _ in row.diffs if net == "gate"]
+    sx, sy = grid(sum(drains) / len(drains) - 0.7 - count * pitch), 2.8
+    columns = [sx + 0.15 + index * pitch for index in range(count + 1)]
+    for index in range(count):
+        place(cell, "nmos", {"w": um(width), "l": um(length), "ng": "1"}, sx + index * pitch, sy)
+    bar = sy + width + 0.3
+    box(cell, "GatPoly", sx + 0.34, bar, columns[-1] + 0.7, bar + 0.3)
+    for index in range(count):
+        finger = sx + 0.34 + index * pitch
+        box(cell, "GatPoly", finger, sy + width, finger + length, bar + 0.1)
+    contact = columns[-1] + 0.55
+    box(cell, "GatPoly", contact - 0.15, bar, contact + 0.15, bar + 0.3)
+    box(cell, "Cont", contact - 0.08, bar + 0.07, contact + 0.08, bar + 0.23)
+    box(cell, "Metal1", contact - 0.15, bar, contact + 0.15, bar + 0.3)
+    via(cell, contact, bar + 0.15, "Metal1", "Metal3")
+    joints["gate", contact].append(bar + 0.15)
+    strap_top = bar + 0.7
+    for index, column in enumerate(columns):
+        if index % 2:
+            box(cell, "Metal1", column - 0.125, 0.55, column + 0.125, sy + width)
+            for level in (0.8, 1.4):
+                via(cell, column, level, "Metal1", "Metal2")
+        else:
+            box(cell, "Metal1", column - 0.125, sy, column + 0.125, strap_top + 1.3)
+            for level in (strap_top + 0.45, strap_top + 1.05):
+                via(cell, column, level, "Metal1", "Metal2")
+    for metal in ("Metal2", "Metal3"):
+        box(cell, metal, columns[0] - 0.3, 0.4, columns[-1] + 0.3, 1.8)
+        box(cell, metal, columns[0] - 0.3, strap_top, columns[-1] + 0.15, strap_top + 1.5)
+    for column in columns[1::2]:
+        via(cell, column, 1.1, "Metal2", "Metal3")
+    for column in columns[0::2]:
+        via(cell, column, strap_top + 0.75, "Metal2", "Metal3")
+    label(cell, "Metal3", "VSHUNT", (columns[0] + columns[-1]) / 2, 1.1)
+    shunt_top = strap_top + 1.5
+
+    row_s = Row("nmos", contact + 2.0, [([("ready_n", pulldown["w"], pulldown["l"]), ("READY", inverter["w"], inverter["l"])],
+                                          ["gate", "VSS", "ready_n"]), ("tap", "VSS")])
+
+    # trunks near their pins, kept apart
+    rows = [row_s, rows_n[0], rows_n[1], row_p]
+    pins = collections.defaultdict(list)
+    for row in rows:
+        for net, x, *_ in row.gates + row.diffs:
+            pins[net].append(x)
+        for net, x in row.taps:
+            pins[net].append(x)
+    trunks = {"gate": contact, "VSS": grid(columns[0] - 0.15)}
+    for net in ("mirror", "tail", "ready_n", "VSTORE", "READY", "TCLAMP", "VREF", "PBIAS"):
+        trunks[net] = grid(sum(pins[net]) / len(pins[net]))
+    spread(trunks, [net for net in trunks if net not in ("gate", "VSS")])
+    joints["VSS", trunks["VSS"]].append(strap_top + 0.75)
+
+    row_s.plan(trunks)
+    row_s.draw(cell, 0.6 + row_s.depth, trunks, joints)
+    y = max(shunt_top, row_s.ceiling) + 0.6
+    for row in rows_n + [row_p]:
+        row.plan(trunks)
+        y += row.depth + (0.4 if row is row_p else 0.0)
+        row.draw(cell, y, trunks, joints)
+        y = row.ceiling + 0.6
+    first, last = row_p.extent[0], row_p.extent[-1]
+    well(cell, first[0] - 0.31, row_p.y - 0.31, last[1] + 0.31, row_p.y + max(row_p.width, 1.0) + 0.31)
+    # the dummies sit closer than two implant edges allow, so one implant covers them and the pair
+    devices = [extent for extent in row_p.extent if extent[2] == "device"]
+    box(cell, "pSD", devices[0][0] - 0.18, row_p.y - 0.3, devices[2][1] + 0.18, row_p.y + half_pair + 0.3)
+    trunks_draw(cell, joints)
+
+    for net in ("VSTORE", "VSS", "VREF", "TCLAMP", "PBIAS", "READY", "gate", "mirror", "tail", "ready_n"):
+        heights = joints.get((net, trunks[net]))
+        if heights and len(heights) > 1:
+            label(cell, "Metal3", net, trunks[net], (min(heights) + max(heights)) / 2)
+        else:
+            row = next(row for row in rows if net in row.below or net in row.above)
+            spans, level = (row.below, row.gate_y) if net in row.below else (row.above, row.drain_y)
+            label(cell, "Metal2", net, sum(spans[net]) / 2, level[net])
+    size = cell.dbbox()
+    assert size.width() <= CLAMP_SIZE and size.height() <= CLAMP_SIZE, size
+    return cell
+
+
 def save(cell):
     os.makedirs("build/layout", exist_ok=True)
-    cell.write(f"build/layout/{cell.name}.gds")
+    os.makedirs("doc/plots", exist_ok=True)
+    path = f"build/layout/{cell.name}.gds"
+    cell.write(path)
+    view = pya.LayoutView()
+    view.load_layout(path, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(f"doc/plots/layout_{cell.name}.png", 900, 900)
 
 
 save(rectifier())
+save(clamp())

@@ -138,19 +138,3 @@ C {devices/lab_pin.sym} 480 -100 0 0 {name=p42 lab=READY}
 N 520 -100 550 -100 {lab=VSS}
 C {devices/lab_pin.sym} 550 -100 0 1 {name=p43 lab=VSS}
 T {minimum inverter} 440 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=Cwgate
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 500 170 0 1 {name=p44 lab=gate}
-C {devices/lab_pin.sym} 500 230 0 1 {name=p45 lab=VSS}
-T {shunt gate routing} 440 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 650 200 0 0 {name=Cwtap
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 650 170 0 1 {name=p46 lab=TCLAMP}
-C {devices/lab_pin.sym} 650 230 0 1 {name=p47 lab=VSS}
-T {tap routing from the divider} 590 245 0 0 0.2 0.2 {}
