@@ -54,9 +54,9 @@ def grid(value):
 
 # transistor rows
 #
-# Every finger is a single-gate PCell, and neighbours share a source/drain column, so one row can hold
-# several devices and interleave two of them finger by finger. Gates are contacted below the row and
-# sources/drains above it, each on a Metal2 track of its own net; Metal3 trunks join a net's tracks.
+# Each finger is a one-gate PCell that shares its source/drain columns with its neighbours, so a row
+# can interleave two devices finger by finger. Gates are contacted below the row and sources/drains
+# above it, each on a Metal2 track of its net; Metal3 trunks join the tracks of a net.
 
 TRACK_PITCH = 0.6
 TRACK_CLEAR = 0.6
@@ -174,10 +174,6 @@ def cap(cell, x, y, width, height):
     return place(cell, "cmim", {"w": um(width), "l": um(height)}, x, y)
 
 
-def mark(cell, metal, text, x, y):
-    label(cell, metal, text, x, y)
-
-
 # rectifier
 
 UNIT = 12.87
@@ -191,6 +187,7 @@ GATE_CAP_P = 7.25
 RF_N, RF_P = 2.0, 11.0
 ARRAY_Y, ROW_GAP, CENTRE = 13.6, 5.2, 12.0
 SHEET = 78.35
+STORE_X = 178.0
 
 
 def abba(repeats, width, gate_a, gate_b, a, b, source):
@@ -201,7 +198,7 @@ def abba(repeats, width, gate_a, gate_b, a, b, source):
     return fingers, diffs
 
 
-def stage(cell, k, joints, trunks_all):
+def stage(cell, k, joints):
     x = 1.0 + STAGE * (k - 1)
     n = {name: f"{name}{k}" for name in ("a", "b", "gna", "gnb", "gpa", "gpb", "hna", "hnb", "hpa", "hpb")}
     low, high = RAILS[k - 1], RAILS[k]
@@ -261,7 +258,7 @@ def stage(cell, k, joints, trunks_all):
         trunks[top] = cx + 1.02 if side < 0 else cx + size - 1.02
     trunks["VSS"] = x + 0.8
     trunks[low] = x
-    trunks[high] = x + STAGE if k < 4 else 178.0
+    trunks[high] = x + STAGE if k < 4 else STORE_X
 
     # device rows, mirrored: B's bias devices on the left, A's on the right
     pair_n, width_n = SWITCH_N[k]
@@ -306,7 +303,6 @@ def stage(cell, k, joints, trunks_all):
     spread(trunks, [n[net] for net in ("hna", "hnb", "hpa", "hpb")])
 
     y = ya + 0.6
-    wells = []
     for row in rows:
         row.plan(trunks)
         row.draw(cell, y + row.depth, trunks, joints)
@@ -316,9 +312,7 @@ def stage(cell, k, joints, trunks_all):
 
     # wells of the PMOS row: hpb, the rail's, hpa
     row = rows[1]
-    marks = [extent for extent in row.extent]
-    groups = [marks[0:2], marks[2:9], marks[9:11]]
-    for group in groups:
+    for group in (row.extent[0:2], row.extent[2:9], row.extent[9:11]):
         well(cell, group[0][0] - 0.31, row.y - 0.31, group[-1][1] + 0.31, row.y + max(row.width, 1.0) + 0.31)
 
     # gate capacitor row
@@ -364,8 +358,7 @@ def spread(trunks, movable):
 def rectifier():
     cell = layout.create_cell("rectifier")
     joints = collections.defaultdict(list)
-    found = {}
-    tops = [stage(cell, k, joints, found)[1] for k in range(1, 5)]
+    tops = [stage(cell, k, joints)[1] for k in range(1, 5)]
     assert max(tops) < SHEET - 0.8, tops
 
     # the pins' pair on TopMetal2, under the arrays and clear of every rail
@@ -397,11 +390,11 @@ def rectifier():
         via(cell, x, riser, "Metal3", "TopMetal1")
         joints[RAILS[k], x].append(riser)
         label(cell, "Metal3", RAILS[k], x, riser)
-    via(cell, 178.0, riser, "Metal3", "TopMetal2")
-    joints["VSTORE", 178.0].append(riser)
-    box(cell, "TopMetal2", 177.0, riser - 1.0, 179.0, store + 3.0)
-    via(cell, 178.0, store + 2.0, "TopMetal1", "TopMetal2")
-    label(cell, "TopMetal2", "VSTORE", 178.0, store + 2.0)
+    via(cell, STORE_X, riser, "Metal3", "TopMetal2")
+    joints["VSTORE", STORE_X].append(riser)
+    box(cell, "TopMetal2", STORE_X - 1.0, riser - 1.0, STORE_X + 1.0, store + 3.0)
+    via(cell, STORE_X, store + 2.0, "TopMetal1", "TopMetal2")
+    label(cell, "TopMetal2", "VSTORE", STORE_X, store + 2.0)
 
     trunks_draw(cell, joints)
     return cell
