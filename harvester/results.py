@@ -107,6 +107,21 @@ def typical_rf_figures(folder):
     return columns
 
 
+def comparison_rows(extracted, schematic):
+    """Each RF figure at tt on the schematic and on the extraction, by band."""
+    sides = {"schematic": typical_rf_figures(schematic), "extraction": typical_rf_figures(extracted)}
+    rows = [["Figure"] + [f"{band}, {side}" for band in TYPICAL_RF_RUNS for side in sides]]
+    for key, label, unit in POWER_TERMS:
+        values = []
+        for band in TYPICAL_RF_RUNS:
+            for side, columns in sides.items():
+                if key not in columns[band]:
+                    raise ResultsError(f"{key} not printed by the rf run at {band} on the {side}")
+                values.append(f"{columns[band][key]:.4g}")
+        rows.append([f"{label} ({unit})"] + values)
+    return rows
+
+
 def power_rows(folder):
     columns = typical_rf_figures(folder)
     rows = [["Term"] + list(columns)]
@@ -155,6 +170,13 @@ def replace(path, name, body, rst):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["compare"]:
+        try:
+            print(markdown(comparison_rows(pathlib.Path(argv[1]), pathlib.Path(argv[2]))))
+        except (ResultsError, OSError, IndexError) as error:
+            print(f"results: {error}", file=sys.stderr)
+            return 1
+        return 0
     folder = pathlib.Path(argv[0] if argv else "build/signoff/harvester")
     try:
         if not (folder / "report.json").is_file() or not (folder / "spec" / "table.md").is_file():
