@@ -11,7 +11,7 @@ BENCHES = rf leak pg clamp iq stab startup trim
 
 LAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists layout tests typical check signoff synthesis split trim lock pending $(BENCHES:%=bench-%) clean
+.PHONY: all netlists layout tests typical check compare signoff synthesis split trim lock pending $(BENCHES:%=bench-%) clean
 
 all: netlists
 
@@ -37,15 +37,23 @@ tests:
 typical: netlists
 	signoff sim $(CONFIG) rf --corner tt
 
-# CI: netlists, tests, then every configuration whole; the pending list is printed either way
+# CI: netlists, layout, tests, then every configuration whole, then the rf runs at tt on the
+# schematics for the comparison with the extraction; the pending list is printed either way
 check: netlists layout tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory compare || status=1; \
 	echo; echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; exit $$status
 
-# off-chip network: chip impedance from held rf runs at tt, then balun and match together
-synthesis: netlists
-	$(PYTHON) -m harvester.network measure
-	$(PYTHON) -m harvester.network synthesize
+# each RF figure at tt on the schematic against the extraction of the last sign-off run; a row
+# that the schematic misses is no failure here, a figure that it does not print is
+compare: netlists
+	-signoff sim $(CONFIG) rf --corner tt --schematic --out build/schematic >build/schematic.log 2>&1
+	$(PYTHON) -m harvester.results compare build/signoff/harvester build/schematic
+
+# off-chip network: chip impedance from held rf runs at tt, then balun and match together,
+# repeated until the impedance that the new network gives the chip stays put
+synthesis: netlists layout
+	$(PYTHON) -m harvester.network converge
 	$(PYTHON) -m harvester.network split
 
 split:

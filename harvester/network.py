@@ -127,27 +127,60 @@ def synthesize(loads, seed=1):
     return best[1]
 
 
-def measure(path=IMPEDANCE):
-    """Chip impedance at the pins from the held phase of rf runs at tt, pads included."""
+def measure():
+    """Chip impedance at the pins from the held phase of rf runs at tt, pads included, with the
+    application as it stands; both bands run at once."""
     from harvester import port
-    loads = {}
+    runs = {}
     for freq, vstore in BAND_LEVELS:
         out = ROOT / "build" / "synthesis" / f"{freq / 1e6:g}MHz"
-        command = ["signoff", "sim", "signoff/harvester.toml", "rf", "--corner", "tt", "--out", str(out),
+        command = ["signoff", "sim", "signoff/harvester.toml", "rf", "--corner", "tt", "-j", "1", "--out", str(out),
                    "--at", f"freq={freq:g}", "--at", "pin_dbm=-10", "--at", f"vstore={vstore}",
                    "--at", "rload=50e3"]
-        subprocess.run(command, cwd=ROOT, check=True)
-        runs = sorted(out.glob("spec/rf/*/rf.params"))
-        if len(runs) != 1:
-            raise RuntimeError(f"expected one rf run under {out}, found {len(runs)}")
-        figures = port.run(runs[0].parent)
+        # the run's rows may miss while the network is retuned, so only its figures count
+        runs[freq] = (out, subprocess.Popen(command, cwd=ROOT, stdout=subprocess.DEVNULL))
+    loads = {}
+    for freq, (out, process) in runs.items():
+        process.wait()
+        found = sorted(out.glob("spec/rf/*/rf.params"))
+        if len(found) != 1:
+            raise RuntimeError(f"expected one rf run under {out}, found {len(found)}")
+        figures = port.run(found[0].parent)
         loads[freq] = complex(figures["z_chip_re"], figures["z_chip_im"])
+    return loads
+
+
+def write_impedances(loads, path=IMPEDANCE):
     data = {"source": "held phase of the rf bench at tt, -10 dBm (915 MHz at 0.9 V, 2.45 GHz at 0.7 V), "
-                      "written by python3 -m harvester.network measure",
+                      "written by python3 -m harvester.network converge",
             "bands": {f"{freq}": {"re": round(z.real, 2), "im": round(z.imag, 2), "pin_dbm": -10, "vstore": vstore}
                       for (freq, vstore), z in zip(BAND_LEVELS, loads.values())}}
     pathlib.Path(path).write_text(json.dumps(data, indent=2) + "\n")
-    return loads
+
+
+# the chip's large-signal impedance follows the drive that the network gives it, so the
+# measurement and the synthesis are repeated until the impedance stays put
+ROUNDS = 4
+SETTLED_PCT = 0.5
+
+
+def converge():
+    """Measure, synthesize and write the application until the measured impedance lies within
+    SETTLED_PCT of the one the application was synthesized for, at most ROUNDS times."""
+    for round_number in range(1, ROUNDS + 1):
+        loads = measure()
+        synthesized = load_impedances()
+        shifts = {freq: 100 * abs(z - synthesized[freq]) / abs(synthesized[freq]) for freq, z in loads.items()}
+        print(f"round {round_number}: " + ", ".join(
+            f"{freq / 1e9:.3f} GHz {z.real:.1f} {z.imag:+.1f}j ohm ({shifts[freq]:.2f} % from the network's)"
+            for freq, z in loads.items()))
+        if max(shifts.values()) < SETTLED_PCT:
+            return True
+        write_impedances(loads)
+        design = synthesize(loads)
+        write_application(design, loads)
+        describe(design, loads)
+    return False
 
 
 def load_impedances(path=IMPEDANCE):
@@ -248,13 +281,14 @@ def describe(design, loads):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m harvester.network")
     sub = parser.add_subparsers(dest="command", required=True)
-    sub.add_parser("measure", help="chip impedance from held rf runs at tt, into harvester/chip_impedance.json")
-    sub.add_parser("synthesize", help="optimise the balun and match, write spice/application.spice")
+    sub.add_parser("converge", help="measure the chip at tt and synthesize the network until the two agree")
+    sub.add_parser("synthesize", help="optimise the balun and match against harvester/chip_impedance.json")
     sub.add_parser("split", help="loss split of spice/application.spice from an ngspice .ac run")
     args = parser.parse_args(argv)
-    if args.command == "measure":
-        for freq, z in measure().items():
-            print(f"{freq / 1e9:.3f} GHz: chip {z.real:.1f} {z.imag:+.1f}j ohm")
+    if args.command == "converge":
+        if not converge():
+            print(f"network: the chip impedance still moved after {ROUNDS} rounds", file=sys.stderr)
+            return 1
         return 0
     loads = load_impedances()
     if args.command == "synthesize":
