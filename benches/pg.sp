@@ -33,5 +33,10 @@ meas tran pgood_settle_v max v(pgood) from=0 to=$&tsettle
 meas tran vref_v find v(vref) at=$&tsettle
 let hysteresis_mv = 1000*(vrise_v - vfall_v)
 echo "hysteresis_mv = $&hysteresis_mv"
+
+* the detector's own offset, with VREF read at the threshold since it moves with VSTORE
+meas tran vref_rise_v find v(vref) when pgood_share=0.5 rise=1 from=$&tsettle
+let rise_offset_mv = 1000*(vrise_v - 2.5*vref_rise_v)
+echo "rise_offset_mv = $&rise_offset_mv"
 .endc
 .end

@@ -12,8 +12,8 @@ from harvester import port, spice, trim
 
 # figures each deck prints, in the order the log gives them
 FIGURES = {
-    "pg": ("vrise_v", "vfall_v", "hysteresis_mv", "pgood_settle_v", "vref_v"),
-    "clamp": ("vset_v", "vstore_min_v", "vstore_max_v", "vref_v"),
+    "pg": ("vrise_v", "vfall_v", "hysteresis_mv", "pgood_settle_v", "vref_v", "vref_rise_v", "rise_offset_mv"),
+    "clamp": ("vset_v", "vstore_min_v", "vstore_max_v", "vref_v", "setpoint_offset_mv"),
     "iq": ("iq_na", "iq_code_down_na", "iq_code_up_na", "iq_trim_step_pct"),
     "startup": ("vready_v", "forced_vref_v", "forced_unit_na", "pgood_early_v", "shunt_early_ua"),
     "leak": ("leak_na", "shunt_leak_na", "shunt_gate_v", "ready_v")
@@ -47,11 +47,17 @@ def settled(folder, prefixes, names):
             if name.startswith(prefixes) or name in names}
 
 
+# forced starts of each deck, tried in turn until ngspice completes: the reference's core node,
+# and for the clamp deck also the storage level that PBIAS starts at
+STARTS = [{"core": core} for core in trim.CORE_STARTS]
+CLAMP_STARTS = [{"core": core, "level": level} for level in (1.2, 1.1) for core in trim.CORE_STARTS]
+
+
 def started(folder, bench, header, netlist, params):
-    """One deck run from each of the reference's starting values in turn until ngspice completes."""
+    """One run of the deck from each forced start in turn until ngspice completes."""
     return spice.run_started(folder, bench,
-                             lambda core: spice.deck(bench, header, netlist, {**params, "core": core}),
-                             trim.CORE_STARTS)
+                             lambda start: spice.deck(bench, header, netlist, {**params, **start}),
+                             CLAMP_STARTS if bench == "clamp" else STARTS)
 
 
 def reference_state(folder, header, netlist, code):
