@@ -27,9 +27,10 @@ def label(cell, metal, text, x, y):
     cell.shapes(layout.layer(GDS[metal][0], 25)).insert(pya.DText(text, x, y))
 
 
-def place(cell, name, params, x, y):
+def place(cell, name, params, x, y, mirror=False):
     variant = layout.create_cell(name, "SG13_dev", params)
-    cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y)))
+    trans = pya.DTrans(pya.DTrans.M0, x, y) if mirror else pya.DTrans(x, y)
+    cell.insert(pya.DCellInstArray(variant.cell_index(), trans))
     return variant
 
 
@@ -56,7 +57,8 @@ def grid(value):
 #
 # Each finger is a one-gate PCell that shares its source/drain columns with its neighbours, so a row
 # can interleave two devices finger by finger. Gates are contacted below the row and sources/drains
-# above it, each on a Metal2 track of its net; Metal3 trunks join the tracks of a net.
+# above it (mirrored rows the other way round), each on a Metal2 track of its net; Metal3 trunks
+# join the tracks of a net.
 
 TRACK_PITCH = 0.6
 TRACK_CLEAR = 0.6
@@ -107,57 +109,84 @@ class Row:
                 found[net].append(trunks[net])
         return {net: (min(xs), max(max(xs), min(xs) + 0.6)) for net, xs in found.items()}
 
-    def plan(self, trunks):
+    def plan(self, trunks, gate_order=None, drain_order=None, inline=None, upper=()):
+        """Track levels; an order maps a net to its level, or a level to the nets whose spans it keeps empty.
+
+        The inline net's track runs over the middle of the row, with vias straight onto its columns;
+        tracks of the nets in upper are drawn on Metal3."""
+        self.upper = set(upper)
+        self.inline = self.spans([(net, x) for net, x, _ in self.diffs if net == inline] + [tap for tap in self.taps if tap[0] == inline], trunks)
         self.below = self.spans([(net, x) for net, x, _ in self.gates], trunks)
-        self.above = self.spans([(net, x) for net, x, _ in self.diffs] + self.taps, trunks)
-        self.gate_levels, low = pack(self.below)
-        self.drain_levels, high = pack(self.above)
+        self.above = self.spans([(net, x) for net, x, _ in self.diffs if net != inline] + [tap for tap in self.taps if tap[0] != inline], trunks)
+        self.gate_levels, low = pack(self.below, gate_order)
+        self.drain_levels, high = pack(self.above, drain_order)
         self.depth = 0.8 + TRACK_PITCH * (low - 1) + 0.2
         self.height = self.width + 0.45 + TRACK_PITCH * (high - 1) + 0.2
 
-    def draw(self, cell, y, trunks, joints):
+    def draw(self, cell, y, trunks, joints, sign=1):
+        """Draws the row on the line y; with sign -1 it is mirrored, gates above and drains below."""
         self.y = y
         for name, params, x in self.items:
-            place(cell, name, params, x, y)
-        gate_y = {net: y - 0.8 - TRACK_PITCH * level for net, level in self.gate_levels.items()}
-        drain_y = {net: y + self.width + 0.45 + TRACK_PITCH * level for net, level in self.drain_levels.items()}
+            place(cell, name, params, x, y, sign < 0)
+        gate_y = {net: y - sign * (0.8 + TRACK_PITCH * level) for net, level in self.gate_levels.items()}
+        drain_y = {net: y + sign * (self.width + 0.45 + TRACK_PITCH * level) for net, level in self.drain_levels.items()}
+        drain_y.update({net: y + sign * self.width / 2 for net in self.inline})
         self.gate_y, self.drain_y = gate_y, drain_y
-        for spans, heights in ((self.below, gate_y), (self.above, drain_y)):
+        for spans, heights, upper in ((self.below, gate_y, ()), (self.above, drain_y, self.upper), (self.inline, drain_y, ())):
             for net, (left, right) in spans.items():
-                box(cell, "Metal2", left - 0.145, heights[net] - 0.1, right + 0.145, heights[net] + 0.1)
-                if net in trunks:
-                    via(cell, trunks[net], heights[net], "Metal2", "Metal3")
+                box(cell, "Metal3" if net in upper else "Metal2", left - 0.145, heights[net] - 0.1, right + 0.145, heights[net] + 0.1)
+                if net in trunks and net in upper:
+                    joints[net, trunks[net]].append(heights[net])
+                elif net in trunks:
+                    # a neighbouring row's track of the same rail may end at this trunk too close for a second via
+                    close = [h for h in joints[net, trunks[net]] if abs(h - heights[net]) < 0.7]
+                    if close:
+                        box(cell, "Metal2", trunks[net] - 0.145, min(close[0], heights[net]) - 0.1, trunks[net] + 0.145, max(close[0], heights[net]) + 0.1)
+                    else:
+                        via(cell, trunks[net], heights[net], "Metal2", "Metal3")
                     joints[net, trunks[net]].append(heights[net])
         for net, x, length in self.gates:
-            track, pad, half = gate_y[net], gate_y[net] + 0.4, max(length, 0.3) / 2
-            box(cell, "GatPoly", x - length / 2, pad, x + length / 2, y - 0.17)
+            track, pad, half = gate_y[net], gate_y[net] + sign * 0.4, max(length, 0.3) / 2
+            box(cell, "GatPoly", x - length / 2, pad, x + length / 2, y - sign * 0.17)
             box(cell, "GatPoly", x - half, pad - 0.15, x + half, pad + 0.15)
             box(cell, "Cont", x - 0.08, pad - 0.08, x + 0.08, pad + 0.08)
-            box(cell, "Metal1", x - 0.15, track - 0.145, x + 0.15, pad + 0.13)
+            box(cell, "Metal1", x - 0.15, track - sign * 0.145, x + 0.15, pad + sign * 0.13)
             via(cell, x, track, "Metal1", "Metal2")
         for net, x, width in self.diffs:
-            box(cell, "Metal1", x - 0.08, y + width / 2, x + 0.08, drain_y[net])
-            via(cell, x, drain_y[net], "Metal1", "Metal2")
+            if abs(drain_y[net] - y) > width / 2:
+                box(cell, "Metal1", x - 0.08, y + sign * width / 2, x + 0.08, drain_y[net])
+            via(cell, x, drain_y[net], "Metal1", "Metal3" if net in self.upper else "Metal2")
         for net, x in self.taps:
-            box(cell, "Metal1", x - 0.15, y + 0.8, x + 0.15, drain_y[net])
+            if abs(drain_y[net] - y) > 0.8:
+                box(cell, "Metal1", x - 0.15, y + sign * 0.8, x + 0.15, drain_y[net])
             via(cell, x, drain_y[net], "Metal1", "Metal2")
-        self.bottom = y - self.depth
-        self.ceiling = y + self.height
+        self.bottom = y - sign * self.depth if sign > 0 else y - self.height
+        self.ceiling = y + self.height if sign > 0 else y + self.depth
 
 
-def pack(spans):
-    """A level for each net's (left, right) span, so that spans on one level keep clear of each other."""
-    levels, ends = {}, []
+def pack(spans, order=None):
+    """A level for each net's (left, right) span, so that spans on one level keep clear of each other.
+
+    Nets in order keep the level given there, and a level given as a key stays empty over the
+    spans of the nets listed with it. The other nets take the lowest level that is free."""
+    levels, taken = {}, collections.defaultdict(list)
+    for key, value in (order or {}).items():
+        if isinstance(key, int):
+            found = [spans[net] for net in value if net in spans]
+            if found:
+                taken[key].append((min(left for left, _ in found), max(right for _, right in found)))
+        elif key in spans:
+            levels[key] = value
+            taken[value].append(spans[key])
     for net, (left, right) in sorted(spans.items(), key=lambda item: item[1]):
-        for level, end in enumerate(ends):
-            if left > end + TRACK_CLEAR:
-                ends[level] = right
-                levels[net] = level
-                break
-        else:
-            levels[net] = len(ends)
-            ends.append(right)
-    return levels, max(len(ends), 1)
+        if net in levels:
+            continue
+        level = 0
+        while any(left <= end + TRACK_CLEAR and right >= start - TRACK_CLEAR for start, end in taken[level]):
+            level += 1
+        levels[net] = level
+        taken[level].append((left, right))
+    return levels, max(levels.values(), default=0) + 1
 
 
 def trunks_draw(cell, joints, width=0.3):
@@ -184,8 +213,7 @@ BIAS_W = {1: 0.3, 2: 0.51, 3: 0.9, 4: 1.8}
 DRIVE_W = {1: [0.5], 2: [0.85], 3: [1.5], 4: [1.5, 1.5]}
 GATE_CAP_N = {1: 4.4, 2: 5.7, 3: 7.7, 4: 10.6}
 GATE_CAP_P = 7.25
-RF_N, RF_P = 2.0, 11.0
-ARRAY_Y, ROW_GAP, CENTRE = 13.6, 5.2, 12.0
+ARRAY_Y, GAP_V, GAP_H = 1.2, 10.0, 8.4
 SHEET = 78.35
 STORE_X = 178.0
 
@@ -198,69 +226,114 @@ def abba(repeats, width, gate_a, gate_b, a, b, source):
     return fingers, diffs
 
 
+class Frame:
+    """One stage's coordinates: u runs from the stage centre toward the side of its a node.
+
+    Odd stages have the a side on the right, even stages on the left, so that neighbouring
+    stages face each other with nodes of the same phase and their coupling units of one pin."""
+
+    def __init__(self, cell, k):
+        self.cell, self.k = cell, k
+        self.left = 1.0 + STAGE * (k - 1)
+        self.centre = self.left + STAGE / 2
+        self.side = 1 if k % 2 else -1
+
+    def x(self, u):
+        return self.centre + self.side * u
+
+    def u(self, x):
+        return (x - self.centre) * self.side
+
+    def box(self, name, u1, y1, u2, y2):
+        box(self.cell, name, self.x(u1), y1, self.x(u2), y2)
+
+    def via(self, u, y, bottom, top):
+        via(self.cell, self.x(u), y, bottom, top)
+
+    def wire(self, name, points, width):
+        half = width / 2
+        for (u1, y1), (u2, y2) in zip(points, points[1:]):
+            self.box(name, min(u1, u2) - half, min(y1, y2) - half, max(u1, u2) + half, max(y1, y2) + half)
+
+
+def array(frame):
+    """The A B / B A coupling units of one stage and the two diagonals that join them.
+
+    Units of one branch sit on a diagonal, so each diagonal crosses the other once, in the middle.
+    Odd stages lead the A diagonal over the crossing and even stages the B diagonal, so that RFP
+    and RFN carry the same wiring."""
+    inner = GAP_V / 2
+    top0 = ARRAY_Y + UNIT
+    y1 = top0 + GAP_H
+    yc = top0 + GAP_H / 2
+    for u, y in ((-inner - UNIT, ARRAY_Y), (inner, ARRAY_Y), (-inner - UNIT, y1), (inner, y1)):
+        cap(frame.cell, min(frame.x(u), frame.x(u + UNIT)), y, UNIT, UNIT)
+    flip = 1 if frame.k % 2 else -1
+
+    def y(value):
+        return yc + flip * (value - yc)
+
+    def wire(name, points, width):
+        frame.wire(name, [(u, y(v)) for u, v in points], width)
+
+    def stack(u, v, bottom, top):
+        frame.via(u, y(v), bottom, top)
+
+    def plate_tab(u1, v1, u2, v2):
+        frame.box("TopMetal1", u1, y(v1), u2, y(v2))
+
+    over, under = yc + 2.0, yc - 2.0
+
+    # leading diagonal: pin on Metal5, node on Metal3 between stacks beside the plates
+    wire("Metal5", [(-inner + 0.3, top0 + 0.6), (-inner + 0.3, under), (inner - 0.3, under), (inner - 0.3, y1 - 0.6)], 0.6)
+    for u, v, low, high in ((-inner - 1.5, top0 + 1.5, top0 - 1.0, top0 + 2.32), (inner + 1.5, y1 - 1.5, y1 - 2.32, y1 + 1.0)):
+        plate_tab(u - 0.82, low, u + 0.82, high)
+        stack(u, v, "Metal3", "TopMetal1")
+    wire("Metal3", [(-inner - 1.5, top0 + 1.5), (-inner - 1.5, over), (inner + 1.5, over), (inner + 1.5, y1 - 1.5)], 0.3)
+
+    # other diagonal: its pin drops to Metal3 under the leading pin, its node rises to Metal5 over the leading node
+    pin_u, node_u = -1.0, 1.0
+    wire("Metal5", [(inner - 0.3, top0 - 3.0), (pin_u, top0 - 3.0), (pin_u, under - 1.2)], 0.6)
+    wire("Metal5", [(pin_u, under + 1.2), (pin_u, y1 + 3.0), (-inner + 0.3, y1 + 3.0)], 0.6)
+    wire("Metal3", [(pin_u, under - 1.2), (pin_u, under + 1.2)], 0.3)
+    for u, v, low, high in ((inner - 1.5, top0 - 1.5, inner - 2.32, inner + 1.0), (-inner + 1.5, y1 + 1.5, -inner - 1.0, -inner + 2.32)):
+        plate_tab(low, v - 0.82, high, v + 0.82)
+        stack(u, v, "Metal3", "TopMetal1")
+    wire("Metal3", [(inner - 1.5, top0 - 1.5), (node_u, top0 - 1.5), (node_u, over - 1.2)], 0.3)
+    wire("Metal3", [(node_u, over + 1.2), (node_u, y1 + 1.5), (-inner + 1.5, y1 + 1.5)], 0.3)
+    wire("Metal5", [(node_u, over - 1.2), (node_u, over + 1.2)], 0.3)
+    for v in (under - 1.2, under + 1.2):
+        stack(pin_u, v, "Metal3", "Metal5")
+    for v in (over - 1.2, over + 1.2):
+        stack(node_u, v, "Metal3", "Metal5")
+    return y1 + UNIT
+
+
+def gate_cap(frame, u, y, size):
+    """A gate-bias cap_cmim whose side nearest the stage centre is at u in the frame.
+
+    Returns how far its top plate's inner edge lies from that side."""
+    left = u if u >= 0 else u - size
+    variant = cap(frame.cell, min(frame.x(left), frame.x(left + size)), y, size, size)
+    return variant.dbbox_per_layer(layer("TopMetal1")).left
+
+
+def plate_tab(frame, u, y, plate, bottom):
+    """A TopMetal1 L from a node trunk's stack at (u, y) into a top plate spanning plate (inner, outer)."""
+    sign = 1 if u >= 0 else -1
+    corner = sign * min(max(abs(u), plate[0] + 0.82), plate[1] - 0.82)
+    frame.box("TopMetal1", min(u, corner) - 0.82, y - 0.82, max(u, corner) + 0.82, y + 0.82)
+    frame.box("TopMetal1", corner - 0.82, min(y, bottom), corner + 0.82, max(y, bottom))
+
+
 def stage(cell, k, joints):
-    x = 1.0 + STAGE * (k - 1)
+    frame = Frame(cell, k)
     n = {name: f"{name}{k}" for name in ("a", "b", "gna", "gnb", "gpa", "gpb", "hna", "hnb", "hpa", "hpb")}
     low, high = RAILS[k - 1], RAILS[k]
+    inner = GAP_V / 2
+    top = array(frame)
 
-    # coupling array, A B / B A, bottom plates on the pins
-    x0 = x + (STAGE - (2 * UNIT + CENTRE)) / 2
-    x1 = x0 + UNIT + CENTRE
-    y0, y1 = ARRAY_Y, ARRAY_Y + UNIT + ROW_GAP
-    for cx, cy in ((x0, y0), (x1, y0), (x0, y1), (x1, y1)):
-        cap(cell, cx, cy, UNIT, UNIT)
-    middle = UNIT / 2
-    box(cell, "Metal5", x0 + middle - 0.5, RF_P - 0.7, x0 + middle + 0.5, y0)
-    via(cell, x0 + middle, RF_P, "Metal5", "TopMetal2")
-    box(cell, "Metal5", x1 + middle - 0.5, RF_N - 0.7, x1 + middle + 0.5, y0)
-    via(cell, x1 + middle, RF_N, "Metal5", "TopMetal2")
-    # each pin's upper unit joins its lower unit across the middle, A on Metal4 and B on Metal3
-    xm = (x0 + UNIT + x1) / 2
-    high_y, low_y = y1 + 2.0, y0 + UNIT - 2.0
-    via(cell, x1 - 0.3, high_y, "Metal4", "Metal5")
-    via(cell, x0 + UNIT + 0.3, low_y, "Metal4", "Metal5")
-    box(cell, "Metal4", xm + 0.45, high_y - 0.15, x1 - 0.3, high_y + 0.15)
-    box(cell, "Metal4", xm + 0.45, low_y - 0.15, xm + 0.75, high_y + 0.15)
-    box(cell, "Metal4", x0 + UNIT + 0.3, low_y - 0.15, xm + 0.75, low_y + 0.15)
-    via(cell, x0 + UNIT + 0.3, high_y, "Metal3", "Metal5")
-    via(cell, x1 - 0.3, low_y, "Metal3", "Metal5")
-    box(cell, "Metal3", x0 + UNIT + 0.3, high_y - 0.15, xm - 0.45, high_y + 0.15)
-    box(cell, "Metal3", xm - 0.75, low_y - 0.15, xm - 0.45, high_y + 0.15)
-    box(cell, "Metal3", xm - 0.75, low_y - 0.15, x1 - 0.3, low_y + 0.15)
-
-    # top plates: the lower row through the middle, the upper row straight up
-    xa, xb = x0 + UNIT + 2.54, x1 - 2.54
-    ya, yb = y1 + UNIT + 3.86, y1 + UNIT + 2.06
-    box(cell, "TopMetal1", x0 + UNIT - 2.0, y0 + 2.0, xa + 0.82, y0 + 3.64)
-    box(cell, "TopMetal1", xa - 0.82, y0 + 2.0, xa + 0.82, ya)
-    box(cell, "TopMetal1", xb - 0.82, y0 + 2.0, x1 + 2.0, y0 + 3.64)
-    box(cell, "TopMetal1", xb - 0.82, y0 + 2.0, xb + 0.82, yb)
-    box(cell, "TopMetal1", x0 + 2.7, y1 + UNIT - 1.5, x0 + 4.34, yb)
-    box(cell, "TopMetal1", x1 + UNIT - 4.34, y1 + UNIT - 1.5, x1 + UNIT - 2.7, ya)
-    for vx, vy in ((xa, ya), (xb, yb)):
-        via(cell, vx, vy, "Metal3", "TopMetal1")
-    for vx, vy in ((x0 + 3.52, yb), (x1 + UNIT - 3.52, ya)):
-        via(cell, vx, vy, "Metal4", "TopMetal1")
-    box(cell, "Metal4", x0 + 3.52 - 0.145, yb - 0.15, xb + 0.145, yb + 0.15)
-    box(cell, "Metal4", xa - 0.145, ya - 0.15, x1 + UNIT - 3.52 + 0.145, ya + 0.15)
-
-    # gate capacitors: B's on the left, A's on the right, bottom plates toward the middle
-    size_n = GATE_CAP_N[k]
-    centre = x + STAGE / 2
-    caps = [("gpb", "a", GATE_CAP_P, -1), ("gnb", "a", size_n, -1), ("gna", "b", size_n, 1), ("gpa", "b", GATE_CAP_P, 1)]
-    left = centre - 1.8 - size_n - 1.8 - GATE_CAP_P
-    places, cx = [], left
-    for top, bottom, size, side in caps:
-        places.append((top, bottom, size, side, cx))
-        cx += size + (3.6 if side < 0 and top == "gnb" else 1.8)
-    trunks = {"a": xa, "b": xb}
-    for top, bottom, size, side, cx in places:
-        trunks[top] = cx + 1.02 if side < 0 else cx + size - 1.02
-    trunks["VSS"] = x + 0.8
-    trunks[low] = x
-    trunks[high] = x + STAGE if k < 4 else STORE_X
-
-    # device rows, mirrored: B's bias devices on the left, A's on the right
+    # device rows as drawn with the a side on the left, each bias device beside its switches
     pair_n, width_n = SWITCH_N[k]
     wb = BIAS_W[k]
     drive = DRIVE_W[k]
@@ -292,57 +365,88 @@ def stage(cell, k, joints):
             else:
                 fingers, diffs = group
                 renamed.append(([(names[g], w, l) for g, w, l in fingers], [names[d] for d in diffs]))
+        if frame.side > 0:
+            renamed = [group if group[0] in ("tap", "gap") else (group[0][::-1], group[1][::-1]) for group in renamed[::-1]]
         row = Row(kind, 0.0, renamed)
-        row.shift(grid(centre - row.end / 2))
+        row.shift(grid(frame.centre - row.end / 2))
         rows.append(row)
-    trunks = {names.get(key, key): value for key, value in trunks.items()}
-    for net in ("hna", "hnb", "hpa", "hpb"):
-        xs = [px for row in rows for nn, px, *_ in row.gates + row.diffs if nn == n[net]]
-        xs += [px for row in rows for nn, px in row.taps if nn == n[net]]
-        trunks[n[net]] = grid(sum(xs) / len(xs))
-    spread(trunks, [n[net] for net in ("hna", "hnb", "hpa", "hpb")])
+    row_n, row_p = rows
 
-    y = ya + 0.6
-    for row in rows:
-        row.plan(trunks)
-        row.draw(cell, y + row.depth, trunks, joints)
-        y = row.ceiling + 0.6
-    joints[n["a"], xa].append(ya)
-    joints[n["b"], xb].append(yb)
+    # trunks: each node's just past the other node's last terminal on its side, but over 8 um (the
+    # extraction's reach) from the other node's, its gate nodes' beside the NMOS row
+    reach = max(abs(frame.u(x)) for x in (row_n.extent[0][0], row_n.extent[-1][1]))
+    trunks = {"VSS": frame.left + 0.8}
+    trunks[low] = frame.left
+    trunks[high] = frame.left + STAGE if k < 4 else STORE_X
+    for sign, node, other, gate_n, gate_p in ((1, "a", "b", "gnb", "gpb"), (-1, "b", "a", "gna", "gpa")):
+        last = max(sign * frame.u(x) for row in rows for net, x, *_ in row.diffs if net == n[other])
+        trunks[n[node]] = grid(frame.x(sign * max(last + 0.8, 4.9)))
+        for offset, net in ((1.0, gate_n), (1.7, gate_p)):
+            trunks[n[net]] = grid(frame.x(sign * (reach + offset)))
+    # bias stacks' trunks outside the node trunks, which b's Metal3 tracks run between
+    for sign, node, nets in ((1, "a", ("hnb", "hpb")), (-1, "b", ("hna", "hpa"))):
+        least = sign * frame.u(trunks[n[node]]) + 0.7
+        for net in nets:
+            xs = [px for row in rows for nn, px, *_ in row.gates + row.diffs if nn == n[net]]
+            xs += [px for row in rows for nn, px in row.taps if nn == n[net]]
+            trunks[n[net]] = grid(frame.x(sign * max(sign * frame.u(sum(xs) / len(xs)), least)))
+            for _ in range(40):
+                if all(abs(other - trunks[n[net]]) >= 0.7 for key, other in trunks.items() if key != n[net]):
+                    break
+                trunks[n[net]] = grid(trunks[n[net]] + frame.side * sign * 0.7)
 
-    # wells of the PMOS row: hpb, the rail's, hpa
-    row = rows[1]
-    for group in (row.extent[0:2], row.extent[2:9], row.extent[9:11]):
-        well(cell, group[0][0] - 0.31, row.y - 0.31, group[-1][1] + 0.31, row.y + max(row.width, 1.0) + 0.31)
+    # NMOS gate caps over the upper coupling units, top plates on the nodes
+    size_n = GATE_CAP_N[k]
+    cap_n = top + 2.2
+    edge_n = cap_n + size_n + 0.6
+    plates = {}
+    for sign, node, gate in ((1, "a", "gnb"), (-1, "b", "gna")):
+        near = max(inner, frame.u(trunks[n[gate]]) * sign + 0.9 - size_n)
+        plates[node] = (near + gate_cap(frame, sign * near, cap_n, size_n), near + size_n - gate_cap(frame, sign * near, cap_n, size_n))
+        middle = sign * (near + size_n / 2)
+        frame.box("TopMetal1", middle - 0.82, top - 1.0, middle + 0.82, cap_n + 1.0)
+    # rows: NMOS above the caps, PMOS mirrored above it so that both rows' drains meet between them
+    # a next to the row, then b, then the rails, with empty levels between them; the rails' straps
+    # keep running between the a and b straps up to the last level
+    row_n.plan(trunks, {n["gna"]: 0, n["gnb"]: 2},
+               {n["a"]: 0, 1: [n["a"], n["b"]], 2: [n["a"], n["b"]], n["b"]: 3, 4: [n["b"]]}, low, [n["b"]])
+    row_p.plan(trunks, {n["gpa"]: 0, n["gpb"]: 2},
+               {n["a"]: 0, 1: [n["a"], n["b"]], 2: [n["a"], n["b"]], n["b"]: 3, 4: [n["b"]]}, high, [n["b"]])
+    row_n.draw(cell, edge_n + 0.6 + row_n.depth, trunks, joints)
+    row_p.draw(cell, row_n.ceiling + 0.6 + row_p.height, trunks, joints, -1)
 
-    # gate capacitor row
-    cy = row.ceiling + 3.6
-    for top, bottom, size, side, cx in places:
-        plate = cap(cell, cx, cy, size, size).dbbox_per_layer(layer("TopMetal1")).moved(cx, cy)
-        net_top, net_bottom = n[top], n[bottom]
-        inner = cx + size - 0.6 if side < 0 else cx + 0.6
-        reach = trunks[net_bottom]
-        if abs(inner - reach) < 0.8:
-            inner = reach
-        box(cell, "Metal5", inner - 0.3, cy - 1.7, inner + 0.3, cy)
-        if inner == reach:
-            via(cell, inner, cy - 1.3, "Metal3", "Metal5")
-        else:
-            via(cell, inner, cy - 1.3, "Metal4", "Metal5")
-            box(cell, "Metal4", min(inner, reach) - 0.15, cy - 1.45, max(inner, reach) + 0.15, cy - 1.15)
-            via(cell, reach, cy - 1.3, "Metal3", "Metal4")
-        joints[net_bottom, reach].append(cy - 1.3)
-        outer = trunks[net_top]
-        edge = plate.left if side < 0 else plate.right - 1.64
-        box(cell, "TopMetal1", edge, cy - 3.22, edge + 1.64, plate.bottom + 1.0)
-        box(cell, "TopMetal1", min(edge, outer - 0.82), cy - 3.22, max(edge + 1.64, outer + 0.82), cy - 1.58)
-        via(cell, outer, cy - 2.4, "Metal3", "TopMetal1")
-        joints[net_top, outer].append(cy - 2.4)
+    # wells of the PMOS row: the bias stacks' own and the rail's
+    for group in (row_p.extent[0:2], row_p.extent[2:9], row_p.extent[9:11]):
+        well(cell, group[0][0] - 0.31, row_p.y - max(row_p.width, 1.0) - 0.31, group[-1][1] + 0.31, row_p.y + 0.31)
+
+    # node and gate-node trunks down to the NMOS caps
+    for sign, node, gate in ((1, "a", "gnb"), (-1, "b", "gna")):
+        u = frame.u(trunks[n[node]])
+        plate_tab(frame, u, edge_n + 0.9, plates[node], cap_n + size_n - 1.0)
+        frame.via(u, edge_n + 0.9, "Metal3", "TopMetal1")
+        joints[n[node], trunks[n[node]]].append(edge_n + 0.9)
+        frame.via(frame.u(trunks[n[gate]]), cap_n + size_n + 0.3, "Metal3", "Metal5")
+        joints[n[gate], trunks[n[gate]]].append(cap_n + size_n + 0.3)
+
+    # PMOS gate caps over the rows
+    edge_p = row_p.ceiling + 0.6
+    cap_p = edge_p + 0.6
+    for sign, node, gate in ((1, "a", "gpb"), (-1, "b", "gpa")):
+        near = max(inner, frame.u(trunks[n[gate]]) * sign + 0.9 - GATE_CAP_P)
+        inset = gate_cap(frame, sign * near, cap_p, GATE_CAP_P)
+        plate = (near + inset, near + GATE_CAP_P - inset)
+        u = frame.u(trunks[n[node]])
+        plate_tab(frame, u, edge_p - 0.9, plate, cap_p + 1.0)
+        frame.via(u, edge_p - 0.9, "Metal3", "TopMetal1")
+        joints[n[node], trunks[n[node]]].append(edge_p - 0.9)
+        frame.via(frame.u(trunks[n[gate]]), cap_p - 0.3, "Metal3", "Metal5")
+        joints[n[gate], trunks[n[gate]]].append(cap_p - 0.3)
+
     via(cell, trunks["VSS"], SHEET - 0.1, "Metal3", "Metal5")
     joints["VSS", trunks["VSS"]].append(SHEET - 0.1)
     for net in ("a", "b", "gna", "gnb", "gpa", "gpb"):
         label(cell, "Metal3", n[net], trunks[n[net]], joints[n[net], trunks[n[net]]][-1])
-    return trunks, cy + size_n
+    return cap_p + GATE_CAP_P
 
 
 def spread(trunks, movable):
@@ -358,15 +462,18 @@ def spread(trunks, movable):
 def rectifier():
     cell = layout.create_cell("rectifier")
     joints = collections.defaultdict(list)
-    tops = [stage(cell, k, joints)[1] for k in range(1, 5)]
+    tops = [stage(cell, k, joints) for k in range(1, 5)]
     assert max(tops) < SHEET - 0.8, tops
 
-    # the pins' pair on TopMetal2, under the arrays and clear of every rail
-    end = 1.0 + 3 * STAGE + (STAGE - 2 * UNIT - CENTRE) / 2 + 1.5 * UNIT + CENTRE + 1.5
-    box(cell, "TopMetal2", 0.0, RF_N - 1.0, end, RF_N + 1.0)
-    box(cell, "TopMetal2", 0.0, RF_P - 1.0, end, RF_P + 1.0)
-    label(cell, "TopMetal2", "RFN", 1.0, RF_N)
-    label(cell, "TopMetal2", "RFP", 1.0, RF_P)
+    # each pin's units of neighbouring stages joined across the boundary
+    reach = GAP_V / 2 + UNIT + 0.3
+    for k in range(1, 4):
+        boundary = 1.0 + STAGE * k
+        for y in (ARRAY_Y + UNIT / 2, ARRAY_Y + UNIT + GAP_H + UNIT / 2):
+            box(cell, "Metal5", boundary - STAGE / 2 + reach, y - 0.3, boundary + STAGE / 2 - reach, y + 0.3)
+    edge = 1.0 + STAGE / 2 - reach
+    label(cell, "Metal5", "RFP", edge, ARRAY_Y + UNIT / 2)
+    label(cell, "Metal5", "RFN", edge, ARRAY_Y + UNIT + GAP_H + UNIT / 2)
 
     # rail capacitors under the storage capacitors, one ground plate for both
     rail_w, rail_h = 58.4, 22.81

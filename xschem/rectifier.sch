@@ -163,9 +163,9 @@ l=4.4u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1400 370 0 1 {name=l45 lab=gna1}
-C {devices/lab_pin.sym} 1400 430 0 1 {name=l46 lab=b1}
-T {30f: about 6x the gate of mna1} 1460 390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1400 370 0 1 {name=l45 lab=b1}
+C {devices/lab_pin.sym} 1400 430 0 1 {name=l46 lab=gna1}
+T {30f: about 6x the gate of mna1; top plate on the switch node, bottom plate on the gate} 1460 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 400 0 0 {name=CGNB1
 model=cap_cmim
 w=4.4u
@@ -173,8 +173,8 @@ l=4.4u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 370 0 1 {name=l47 lab=gnb1}
-C {devices/lab_pin.sym} 2100 430 0 1 {name=l48 lab=a1}
+C {devices/lab_pin.sym} 2100 370 0 1 {name=l47 lab=a1}
+C {devices/lab_pin.sym} 2100 430 0 1 {name=l48 lab=gnb1}
 T {same as cgna1} 2160 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNA2
 l=0.13u
@@ -209,8 +209,8 @@ l=5.7u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1400 570 0 1 {name=l57 lab=gna2}
-C {devices/lab_pin.sym} 1400 630 0 1 {name=l58 lab=b2}
+C {devices/lab_pin.sym} 1400 570 0 1 {name=l57 lab=b2}
+C {devices/lab_pin.sym} 1400 630 0 1 {name=l58 lab=gna2}
 T {50f: about 6x the gate of mna2} 1460 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CGNB2
 model=cap_cmim
@@ -219,8 +219,8 @@ l=5.7u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 570 0 1 {name=l59 lab=gnb2}
-C {devices/lab_pin.sym} 2100 630 0 1 {name=l60 lab=a2}
+C {devices/lab_pin.sym} 2100 570 0 1 {name=l59 lab=a2}
+C {devices/lab_pin.sym} 2100 630 0 1 {name=l60 lab=gnb2}
 T {same as cgna2} 2160 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNA3
 l=0.13u
@@ -255,8 +255,8 @@ l=7.7u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1400 770 0 1 {name=l69 lab=gna3}
-C {devices/lab_pin.sym} 1400 830 0 1 {name=l70 lab=b3}
+C {devices/lab_pin.sym} 1400 770 0 1 {name=l69 lab=b3}
+C {devices/lab_pin.sym} 1400 830 0 1 {name=l70 lab=gna3}
 T {90f: about 6x the gate of mna3} 1460 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=CGNB3
 model=cap_cmim
@@ -265,8 +265,8 @@ l=7.7u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 770 0 1 {name=l71 lab=gnb3}
-C {devices/lab_pin.sym} 2100 830 0 1 {name=l72 lab=a3}
+C {devices/lab_pin.sym} 2100 770 0 1 {name=l71 lab=a3}
+C {devices/lab_pin.sym} 2100 830 0 1 {name=l72 lab=gnb3}
 T {same as cgna3} 2160 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNA4
 l=0.13u
@@ -301,8 +301,8 @@ l=10.6u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1400 970 0 1 {name=l81 lab=gna4}
-C {devices/lab_pin.sym} 1400 1030 0 1 {name=l82 lab=b4}
+C {devices/lab_pin.sym} 1400 970 0 1 {name=l81 lab=b4}
+C {devices/lab_pin.sym} 1400 1030 0 1 {name=l82 lab=gna4}
 T {170f: about 6x the gate of mna4} 1460 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1000 0 0 {name=CGNB4
 model=cap_cmim
@@ -311,8 +311,8 @@ l=10.6u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 970 0 1 {name=l83 lab=gnb4}
-C {devices/lab_pin.sym} 2100 1030 0 1 {name=l84 lab=a4}
+C {devices/lab_pin.sym} 2100 970 0 1 {name=l83 lab=a4}
+C {devices/lab_pin.sym} 2100 1030 0 1 {name=l84 lab=gnb4}
 T {same as cgna4} 2160 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CGPA[4:1]
 model=cap_cmim
@@ -321,9 +321,9 @@ l=7.25u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1400 170 0 1 {name=l85 lab=gpa4,gpa3,gpa2,gpa1}
-C {devices/lab_pin.sym} 1400 230 0 1 {name=l86 lab=b4,b3,b2,b1}
-T {80f: 4x the gate of mpa} 1460 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1400 170 0 1 {name=l85 lab=b4,b3,b2,b1}
+C {devices/lab_pin.sym} 1400 230 0 1 {name=l86 lab=gpa4,gpa3,gpa2,gpa1}
+T {80f: 4x the gate of mpa; top plate on the switch node} 1460 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CGPB[4:1]
 model=cap_cmim
 w=7.25u
@@ -331,8 +331,8 @@ l=7.25u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 170 0 1 {name=l87 lab=gpb4,gpb3,gpb2,gpb1}
-C {devices/lab_pin.sym} 2100 230 0 1 {name=l88 lab=a4,a3,a2,a1}
+C {devices/lab_pin.sym} 2100 170 0 1 {name=l87 lab=a4,a3,a2,a1}
+C {devices/lab_pin.sym} 2100 230 0 1 {name=l88 lab=gpb4,gpb3,gpb2,gpb1}
 T {same as cgpa} 2160 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1800 0 0 {name=MDA1
 l=0.13u
