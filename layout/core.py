@@ -134,8 +134,12 @@ class Row:
         self.gate_y, self.drain_y = gate_y, drain_y
         for spans, heights, upper in ((self.below, gate_y, ()), (self.above, drain_y, self.upper), (self.inline, drain_y, ())):
             for net, (left, right) in spans.items():
-                box(cell, "Metal3" if net in upper else "Metal2", left - 0.145, heights[net] - 0.1, right + 0.145, heights[net] + 0.1)
-                if net in trunks and net in upper:
+                metal = "Metal3" if net in upper else "Metal2"
+                box(cell, metal, left - 0.145, heights[net] - 0.1, right + 0.145, heights[net] + 0.1)
+                if net in trunks and trunk_metal(net) == metal:
+                    joints[net, trunks[net]].append(heights[net])
+                elif net in trunks and net in TRUNK_METAL:
+                    via(cell, trunks[net], heights[net], metal, trunk_metal(net))
                     joints[net, trunks[net]].append(heights[net])
                 elif net in trunks:
                     # a neighbouring row's track of the same rail may end at this trunk too close for a second via
@@ -189,9 +193,16 @@ def pack(spans, order=None):
     return levels, max(levels.values(), default=0) + 1
 
 
+TRUNK_METAL = {}
+
+
+def trunk_metal(net):
+    return TRUNK_METAL.get(net, "Metal3")
+
+
 def trunks_draw(cell, joints, width=0.3):
     for (net, x), heights in joints.items():
-        box(cell, "Metal3", x - width / 2, min(heights) - 0.3, x + width / 2, max(heights) + 0.3)
+        box(cell, trunk_metal(net), x - width / 2, min(heights) - 0.3, x + width / 2, max(heights) + 0.3)
 
 
 def well(cell, x1, y1, x2, y2):
@@ -213,7 +224,7 @@ BIAS_W = {1: 0.3, 2: 0.51, 3: 0.9, 4: 1.8}
 DRIVE_W = {1: [0.5], 2: [0.85], 3: [1.5], 4: [1.5, 1.5]}
 GATE_CAP_N = {1: 4.4, 2: 5.7, 3: 7.7, 4: 10.6}
 GATE_CAP_P = 7.25
-ARRAY_Y, GAP_V, GAP_H = 1.2, 10.0, 8.4
+ARRAY_Y, GAP_V, GAP_H = 1.2, 12.0, 9.4
 SHEET = 78.35
 STORE_X = 178.0
 
@@ -284,28 +295,25 @@ def array(frame):
 
     over, under = yc + 2.0, yc - 2.0
 
-    # leading diagonal: pin on Metal5, node on Metal3 between stacks beside the plates
-    wire("Metal5", [(-inner + 0.3, top0 + 0.6), (-inner + 0.3, under), (inner - 0.3, under), (inner - 0.3, y1 - 0.6)], 0.6)
-    for u, v, low, high in ((-inner - 1.5, top0 + 1.5, top0 - 1.0, top0 + 2.32), (inner + 1.5, y1 - 1.5, y1 - 2.32, y1 + 1.0)):
+    # leading diagonal on Metal5: its pin from corner to corner, its node between stacks beside the plates
+    # the pin leaves the lower unit inside the node and reaches the upper unit outside it, so the two never cross
+    wire("Metal5", [(-inner + 0.3, top0 + 0.6), (-inner + 0.3, under), (inner + 2.4, under), (inner + 2.4, y1 - 0.6)], 0.6)
+    for u, v, low, high in ((-inner - 1.5, top0 + 1.5, top0 - 1.0, top0 + 2.32), (inner + 1.0, y1 - 1.5, y1 - 2.32, y1 + 1.0)):
         plate_tab(u - 0.82, low, u + 0.82, high)
-        stack(u, v, "Metal3", "TopMetal1")
-    wire("Metal3", [(-inner - 1.5, top0 + 1.5), (-inner - 1.5, over), (inner + 1.5, over), (inner + 1.5, y1 - 1.5)], 0.3)
+        stack(u, v, "Metal5", "TopMetal1")
+    wire("Metal5", [(-inner - 1.5, top0 + 1.5), (-inner - 1.5, over), (inner + 1.0, over), (inner + 1.0, y1 - 1.5)], 0.3)
 
-    # other diagonal: its pin drops to Metal3 under the leading pin, its node rises to Metal5 over the leading node
+    # other diagonal: its node on Metal3 throughout, its pin down to Metal3 under both leading wires
     pin_u, node_u = -1.0, 1.0
     wire("Metal5", [(inner - 0.3, top0 - 3.0), (pin_u, top0 - 3.0), (pin_u, under - 1.2)], 0.6)
-    wire("Metal5", [(pin_u, under + 1.2), (pin_u, y1 + 3.0), (-inner + 0.3, y1 + 3.0)], 0.6)
-    wire("Metal3", [(pin_u, under - 1.2), (pin_u, under + 1.2)], 0.3)
+    wire("Metal5", [(pin_u, over + 1.2), (pin_u, y1 + 3.0), (-inner + 0.3, y1 + 3.0)], 0.6)
+    wire("Metal3", [(pin_u, under - 1.2), (pin_u, over + 1.2)], 0.3)
+    for v in (under - 1.2, over + 1.2):
+        stack(pin_u, v, "Metal3", "Metal5")
     for u, v, low, high in ((inner - 1.5, top0 - 1.5, inner - 2.32, inner + 1.0), (-inner + 1.5, y1 + 1.5, -inner - 1.0, -inner + 2.32)):
         plate_tab(low, v - 0.82, high, v + 0.82)
         stack(u, v, "Metal3", "TopMetal1")
-    wire("Metal3", [(inner - 1.5, top0 - 1.5), (node_u, top0 - 1.5), (node_u, over - 1.2)], 0.3)
-    wire("Metal3", [(node_u, over + 1.2), (node_u, y1 + 1.5), (-inner + 1.5, y1 + 1.5)], 0.3)
-    wire("Metal5", [(node_u, over - 1.2), (node_u, over + 1.2)], 0.3)
-    for v in (under - 1.2, under + 1.2):
-        stack(pin_u, v, "Metal3", "Metal5")
-    for v in (over - 1.2, over + 1.2):
-        stack(node_u, v, "Metal3", "Metal5")
+    wire("Metal3", [(inner - 1.5, top0 - 1.5), (node_u, top0 - 1.5), (node_u, y1 + 1.5), (-inner + 1.5, y1 + 1.5)], 0.3)
     return y1 + UNIT
 
 
@@ -395,6 +403,9 @@ def stage(cell, k, joints):
                     break
                 trunks[n[net]] = grid(trunks[n[net]] + frame.side * sign * 0.7)
 
+    # node trunks on Metal5, high over the substrate and the rows' tracks
+    TRUNK_METAL.update({n["a"]: "Metal5", n["b"]: "Metal5"})
+
     # NMOS gate caps over the upper coupling units, top plates on the nodes
     size_n = GATE_CAP_N[k]
     cap_n = top + 2.2
@@ -406,12 +417,11 @@ def stage(cell, k, joints):
         middle = sign * (near + size_n / 2)
         frame.box("TopMetal1", middle - 0.82, top - 1.0, middle + 0.82, cap_n + 1.0)
     # rows: NMOS above the caps, PMOS mirrored above it so that both rows' drains meet between them
-    # a next to the row, then b, then the rails, with empty levels between them; the rails' straps
-    # keep running between the a and b straps up to the last level
+    # a next to the row, one empty level, then b on Metal3; the sources take the track over the row
     row_n.plan(trunks, {n["gna"]: 0, n["gnb"]: 2},
-               {n["a"]: 0, 1: [n["a"], n["b"]], 2: [n["a"], n["b"]], n["b"]: 3, 4: [n["b"]]}, low, [n["b"]])
+               {n["a"]: 0, 1: [n["a"], n["b"]], n["b"]: 2}, low, [n["b"]])
     row_p.plan(trunks, {n["gpa"]: 0, n["gpb"]: 2},
-               {n["a"]: 0, 1: [n["a"], n["b"]], 2: [n["a"], n["b"]], n["b"]: 3, 4: [n["b"]]}, high, [n["b"]])
+               {n["a"]: 0, 1: [n["a"], n["b"]], n["b"]: 2}, high, [n["b"]])
     row_n.draw(cell, edge_n + 0.6 + row_n.depth, trunks, joints)
     row_p.draw(cell, row_n.ceiling + 0.6 + row_p.height, trunks, joints, -1)
 
@@ -423,7 +433,7 @@ def stage(cell, k, joints):
     for sign, node, gate in ((1, "a", "gnb"), (-1, "b", "gna")):
         u = frame.u(trunks[n[node]])
         plate_tab(frame, u, edge_n + 0.9, plates[node], cap_n + size_n - 1.0)
-        frame.via(u, edge_n + 0.9, "Metal3", "TopMetal1")
+        frame.via(u, edge_n + 0.9, trunk_metal(n[node]), "TopMetal1")
         joints[n[node], trunks[n[node]]].append(edge_n + 0.9)
         frame.via(frame.u(trunks[n[gate]]), cap_n + size_n + 0.3, "Metal3", "Metal5")
         joints[n[gate], trunks[n[gate]]].append(cap_n + size_n + 0.3)
@@ -437,7 +447,7 @@ def stage(cell, k, joints):
         plate = (near + inset, near + GATE_CAP_P - inset)
         u = frame.u(trunks[n[node]])
         plate_tab(frame, u, edge_p - 0.9, plate, cap_p + 1.0)
-        frame.via(u, edge_p - 0.9, "Metal3", "TopMetal1")
+        frame.via(u, edge_p - 0.9, trunk_metal(n[node]), "TopMetal1")
         joints[n[node], trunks[n[node]]].append(edge_p - 0.9)
         frame.via(frame.u(trunks[n[gate]]), cap_p - 0.3, "Metal3", "Metal5")
         joints[n[gate], trunks[n[gate]]].append(cap_p - 0.3)
@@ -445,7 +455,7 @@ def stage(cell, k, joints):
     via(cell, trunks["VSS"], SHEET - 0.1, "Metal3", "Metal5")
     joints["VSS", trunks["VSS"]].append(SHEET - 0.1)
     for net in ("a", "b", "gna", "gnb", "gpa", "gpb"):
-        label(cell, "Metal3", n[net], trunks[n[net]], joints[n[net], trunks[n[net]]][-1])
+        label(cell, trunk_metal(n[net]), n[net], trunks[n[net]], joints[n[net], trunks[n[net]]][-1])
     return cap_p + GATE_CAP_P
 
 
