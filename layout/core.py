@@ -57,8 +57,8 @@ def grid(value):
 #
 # Each finger is a one-gate PCell that shares its source/drain columns with its neighbours, so a row
 # can interleave two devices finger by finger. Gates are contacted below the row and sources/drains
-# above it (mirrored rows the other way round), each on a Metal2 track of its net; Metal3 trunks
-# join the tracks of a net.
+# above it (mirrored rows the other way round), each on a Metal2 track of its net; trunks, on Metal3
+# unless TRUNK_METAL names another metal, join the tracks of a net.
 
 TRACK_PITCH = 0.6
 TRACK_CLEAR = 0.6
@@ -228,6 +228,9 @@ ARRAY_Y, GAP_V, GAP_H = 1.2, 12.0, 9.4
 SHEET = 78.35
 STORE_X = 178.0
 
+# switch-node trunks on Metal5, high over the substrate and the rows' tracks
+TRUNK_METAL.update({f"{node}{k}": "Metal5" for node in "ab" for k in range(1, 5)})
+
 
 def abba(repeats, width, gate_a, gate_b, a, b, source):
     fingers, diffs = [], [a]
@@ -295,8 +298,8 @@ def array(frame):
 
     over, under = yc + 2.0, yc - 2.0
 
-    # leading diagonal on Metal5: its pin from corner to corner, its node between stacks beside the plates
-    # the pin leaves the lower unit inside the node and reaches the upper unit outside it, so the two never cross
+    # leading diagonal on Metal5: its pin from corner to corner, its node between stacks beside the plates;
+    # the pin leaves the lower unit inside the node and reaches the upper unit outside it, so they never cross
     wire("Metal5", [(-inner + 0.3, top0 + 0.6), (-inner + 0.3, under), (inner + 2.4, under), (inner + 2.4, y1 - 0.6)], 0.6)
     for u, v, low, high in ((-inner - 1.5, top0 + 1.5, top0 - 1.0, top0 + 2.32), (inner + 1.0, y1 - 1.5, y1 - 2.32, y1 + 1.0)):
         plate_tab(u - 0.82, low, u + 0.82, high)
@@ -403,9 +406,6 @@ def stage(cell, k, joints):
                     break
                 trunks[n[net]] = grid(trunks[n[net]] + frame.side * sign * 0.7)
 
-    # node trunks on Metal5, high over the substrate and the rows' tracks
-    TRUNK_METAL.update({n["a"]: "Metal5", n["b"]: "Metal5"})
-
     # NMOS gate caps over the upper coupling units, top plates on the nodes
     size_n = GATE_CAP_N[k]
     cap_n = top + 2.2
@@ -413,9 +413,11 @@ def stage(cell, k, joints):
     plates = {}
     for sign, node, gate in ((1, "a", "gnb"), (-1, "b", "gna")):
         near = max(inner, frame.u(trunks[n[gate]]) * sign + 0.9 - size_n)
-        plates[node] = (near + gate_cap(frame, sign * near, cap_n, size_n), near + size_n - gate_cap(frame, sign * near, cap_n, size_n))
+        inset = gate_cap(frame, sign * near, cap_n, size_n)
+        plates[node] = (near + inset, near + size_n - inset)
         middle = sign * (near + size_n / 2)
         frame.box("TopMetal1", middle - 0.82, top - 1.0, middle + 0.82, cap_n + 1.0)
+
     # rows: NMOS above the caps, PMOS mirrored above it so that both rows' drains meet between them
     # a next to the row, one empty level, then b on Metal3; the sources take the track over the row
     row_n.plan(trunks, {n["gna"]: 0, n["gnb"]: 2},
