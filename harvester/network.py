@@ -159,8 +159,10 @@ def write_impedances(loads, path=IMPEDANCE):
 
 
 # the chip's large-signal impedance follows the drive that the network gives it, so the
-# measurement and the synthesis are repeated until the impedance stays put
-ROUNDS = 4
+# measurement and the synthesis are repeated until the impedance stays put; each round
+# synthesizes for the mean of the new and the previous impedance, since taking the new one
+# alone swung by 2 to 4 % from round to round
+ROUNDS = 6
 SETTLED_PCT = 0.5
 
 
@@ -176,6 +178,7 @@ def converge():
             for freq, z in loads.items()))
         if max(shifts.values()) < SETTLED_PCT:
             return True
+        loads = {freq: (z + synthesized[freq]) / 2 for freq, z in loads.items()}
         write_impedances(loads)
         design = synthesize(loads)
         write_application(design, loads)
