@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l12 lab=PBIAS}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l14 lab=VSTORE}
 T {three bias units, 60 nA} 160 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -60 0 0 {name=Mpair1
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -60 0 0 {name=Mpair1[3:0]
 l=2u
 w=2u
 ng=1
@@ -73,8 +73,8 @@ C {devices/lab_pin.sym} 40 -90 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 0 -60 0 0 {name=l16 lab=tap}
 C {devices/lab_pin.sym} 40 -30 0 1 {name=l17 lab=mirror}
 C {devices/lab_pin.sym} 40 -60 0 1 {name=l18 lab=VSTORE}
-T {4 um2 for offset} 60 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=Mpair2
+T {four 2u/2u units a side, 16 um2 for offset} 60 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=Mpair2[3:0]
 l=2u
 w=2u
 ng=1
@@ -87,8 +87,8 @@ C {devices/lab_pin.sym} 180 -60 0 0 {name=l20 lab=VREF}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l21 lab=first}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=l22 lab=VSTORE}
 T {matched to Mpair1} 240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 80 0 0 {name=Mmirror1
-l=8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 80 0 0 {name=Mmirror1[2:0]
+l=16u
 w=1u
 ng=1
 m=1
@@ -99,9 +99,9 @@ C {devices/lab_pin.sym} 40 50 0 1 {name=l23 lab=mirror}
 C {devices/lab_pin.sym} 0 80 0 0 {name=l24 lab=mirror}
 C {devices/lab_pin.sym} 40 110 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 40 80 0 1 {name=l26 lab=VSS}
-T {8 um2 for offset, long for gain} 60 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 80 0 0 {name=Mmirror2
-l=8u
+T {three 1u/16u units, 48 um2 for offset, long for gain, 10 nA a unit} 60 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 80 0 0 {name=Mmirror2[2:0]
+l=16u
 w=1u
 ng=1
 m=1
@@ -128,8 +128,8 @@ C {devices/lab_pin.sym} 400 -200 0 0 {name=l32 lab=PBIAS}
 C {devices/lab_pin.sym} 440 -170 0 1 {name=l33 lab=below}
 C {devices/lab_pin.sym} 440 -200 0 1 {name=l34 lab=VSTORE}
 T {one bias unit, 20 nA} 480 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 80 0 0 {name=Mgain
-l=12u
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 80 0 0 {name=Mgain[1:0]
+l=16u
 w=1u
 ng=1
 m=1
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 440 50 0 1 {name=l35 lab=below}
 C {devices/lab_pin.sym} 400 80 0 0 {name=l36 lab=first}
 C {devices/lab_pin.sym} 440 110 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 440 80 0 1 {name=l38 lab=VSS}
-T {1u/12u at 20 nA has the mirror's vgs, so no systematic offset} 480 70 0 0 0.2 0.2 {}
+T {two mirror units at 20 nA, 10 nA a unit as in the mirror, so first sits at the mirror voltage at the trip} 480 70 0 0 0.2 0.2 {}
 
 T {schmitt trigger on the second stage: one clean edge drives the tap switch and the logic together} 400 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 240 0 0 {name=Msp1
