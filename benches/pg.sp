@@ -1,5 +1,5 @@
 pg: power-good thresholds on a slow storage ramp
-.param code=3 core=0.15
+.param code=3 core=0.15 tstep=1u
 .param low=0.85 high=1.10 tsettle=3m tramp=2m
 .include benches/straps.spice
 .option abstol=1e-14
@@ -20,11 +20,12 @@ cmcu pgood 0 5p
 * reference forced on at both ends of its loop, start-up latch released
 .ic v(xref.core)={core} v(xref.kick)=0 v(pbias)={low - 0.35}
 
+.csparam tstep={tstep}
 .csparam tsettle={tsettle}
 .csparam rise_end={tsettle + tramp}
 .csparam tstop={tsettle + 2*tramp}
 .control
-tran 1u $&tstop 0 1u
+tran $&tstep $&tstop 0 $&tstep
 rusage time
 let pgood_share = v(pgood) / v(vstore)
 meas tran vrise_v find v(vstore) when pgood_share=0.5 rise=1 from=$&tsettle

@@ -47,17 +47,20 @@ def settled(folder, prefixes, names):
             if name.startswith(prefixes) or name in names}
 
 
-# forced starts of each deck, tried in turn until ngspice completes: the reference's core node,
-# and for the clamp deck also the storage level that PBIAS starts at
-STARTS = [{"core": core} for core in trim.CORE_STARTS]
-CLAMP_STARTS = [{"core": core, "level": level} for level in (1.2, 1.1) for core in trim.CORE_STARTS]
+# forced starts of each deck, tried in turn until ngspice completes: the reference's core node;
+# for the clamp deck also the storage level that PBIAS starts at; for the pg deck last a run at
+# half the time step, because in 4 of 120 samples the detector's switching on the ramp stopped
+# ngspice on 'timestep too small' from every start at 1 us (doc/failures/bench-pg-step.rst)
+STARTS = {"clamp": [{"core": core, "level": level} for level in (1.2, 1.1) for core in trim.CORE_STARTS],
+          "pg": [{"core": core} for core in trim.CORE_STARTS] + [{"core": trim.CORE_STARTS[0], "tstep": "0.5u"}]}
+CORE_ONLY = [{"core": core} for core in trim.CORE_STARTS]
 
 
 def started(folder, bench, header, netlist, params):
     """One run of the deck from each forced start in turn until ngspice completes."""
     return spice.run_started(folder, bench,
                              lambda start: spice.deck(bench, header, netlist, {**params, **start}),
-                             CLAMP_STARTS if bench == "clamp" else STARTS)
+                             STARTS.get(bench, CORE_ONLY))
 
 
 def reference_state(folder, header, netlist, code):
