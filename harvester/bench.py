@@ -48,11 +48,12 @@ def settled(folder, prefixes, names):
 
 
 # forced starts of each deck, tried in turn until ngspice completes: the reference's core node;
-# for the clamp deck also the storage level that PBIAS starts at; for the pg deck last a run at
-# half the time step, because in 4 of 120 samples the detector's switching on the ramp stopped
-# ngspice on 'timestep too small' from every start at 1 us (doc/failures/bench-pg-step.rst)
+# for the clamp deck also the storage level that PBIAS starts at; for the pg deck last runs at
+# finer time steps, because in 5 of 160 samples ngspice stopped on 'timestep too small' from
+# every start at 1 us (doc/failures/bench-pg-step.rst)
 STARTS = {"clamp": [{"core": core, "level": level} for level in (1.2, 1.1) for core in trim.CORE_STARTS],
-          "pg": [{"core": core} for core in trim.CORE_STARTS] + [{"core": trim.CORE_STARTS[0], "tstep": "0.5u"}]}
+          "pg": [{"core": core} for core in trim.CORE_STARTS]
+          + [{"core": trim.CORE_STARTS[0], "tstep": step} for step in ("0.5u", "0.3u")]}
 CORE_ONLY = [{"core": core} for core in trim.CORE_STARTS]
 
 
