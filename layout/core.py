@@ -62,6 +62,7 @@ def grid(value):
 
 TRACK_PITCH = 0.6
 TRACK_CLEAR = 0.6
+GATE_NECK = 1.0
 
 
 class Row:
@@ -150,8 +151,10 @@ class Row:
                         via(cell, trunks[net], heights[net], "Metal2", "Metal3")
                     joints[net, trunks[net]].append(heights[net])
         for net, x, length in self.gates:
-            track, pad, half = gate_y[net], gate_y[net] + sign * 0.4, max(length, 0.3) / 2
-            box(cell, "GatPoly", x - length / 2, pad, x + length / 2, y - sign * 0.17)
+            # long gates reach their contact through a neck, to keep poly off the field
+            neck = min(length, GATE_NECK)
+            track, pad, half = gate_y[net], gate_y[net] + sign * 0.4, max(neck, 0.3) / 2
+            box(cell, "GatPoly", x - neck / 2, pad, x + neck / 2, y - sign * 0.17)
             box(cell, "GatPoly", x - half, pad - 0.15, x + half, pad + 0.15)
             box(cell, "Cont", x - 0.08, pad - 0.08, x + 0.08, pad + 0.08)
             box(cell, "Metal1", x - 0.15, track - sign * 0.145, x + 0.15, pad + sign * 0.13)
@@ -524,12 +527,15 @@ def rectifier():
 CLAMP = {
     "tail": {"w": 1.0, "l": 4.0, "units": 3},
     "pair": {"w": 2.0, "l": 2.0},
-    "mirror": {"w": 1.0, "l": 8.0},
+    "mirror": {"w": 1.0, "l": 16.0},
     "shunt": {"w": 8.0, "l": 0.13, "fingers": 4},
     "pulldown": {"w": 0.3, "l": 0.13},
     "inverter": {"w": 0.3, "l": 0.13},
 }
 CLAMP_SIZE = 40.0
+
+# shunt gate trunk on Metal5, above the tracks it crosses
+TRUNK_METAL["gate"] = "Metal5"
 
 
 def clamp():
@@ -538,30 +544,33 @@ def clamp():
     tail, pair, mirror = CLAMP["tail"], CLAMP["pair"], CLAMP["mirror"]
     shunt, pulldown, inverter = CLAMP["shunt"], CLAMP["pulldown"], CLAMP["inverter"]
 
-    # pair and mirror are split in two fingers a side, A B B A, with a dummy at each end
-    half_pair, half_mirror = pair["w"] / 2, mirror["w"] / 2
-    dummy_p = ([("VSTORE", half_pair, pair["l"])], ["VSTORE", "VSTORE"])
-    dummy_n = ([("VSS", half_mirror, mirror["l"])], ["VSS", "VSS"])
-    quad = [("TCLAMP", half_pair, pair["l"]), ("VREF", half_pair, pair["l"]), ("VREF", half_pair, pair["l"]), ("TCLAMP", half_pair, pair["l"])]
+    # pair units A B B A between dummies, the tail beside them
+    unit_p = (pair["w"], pair["l"])
+    dummy_p = ([("VSTORE", *unit_p)], ["VSTORE", "VSTORE"])
+    quad = [("TCLAMP", *unit_p), ("VREF", *unit_p), ("VREF", *unit_p), ("TCLAMP", *unit_p)]
     tail_fingers = [("PBIAS", tail["w"], tail["l"])] * tail["units"]
     tail_diffs = [("VSTORE", "tail")[index % 2] for index in range(tail["units"] + 1)]
     row_p = Row("pmos", 1.0, [("tap", "VSTORE"), dummy_p, ("gap", -0.5),
-                              (quad, ["mirror", "tail", "gate", "tail", "mirror"]), ("gap", -0.5), dummy_p,
+                              (quad, ["top", "tail", "gate", "tail", "top"]), ("gap", -0.5), dummy_p,
                               (tail_fingers, tail_diffs),
                               ([("READY", inverter["w"], inverter["l"])], ["VSTORE", "ready_n"]), ("tap", "VSTORE")])
-    # the mirror as a cross-coupled quad over two rows
+
+    # mirror units two a row over the pair, each matched couple point symmetric about the centre
+    # of the four rows, with the dummies in the outer rows; the upper two rows are mirrored
     rows_n = []
-    for first, second in (("mirror", "gate"), ("gate", "mirror")):
-        fingers = [("mirror", half_mirror, mirror["l"])] * 2
-        rows_n.append(Row("nmos", 1.0, [("tap", "VSS"), dummy_n, ("gap", -0.5), (fingers, [first, "VSS", second]),
-                                        ("gap", -0.5), dummy_n, ("tap", "VSS")]))
+    for gates, diffs in ((("mirror", "VSS"), ("foot", "VSS", "VSS")),
+                         (("gate", "mirror"), ("foot", "gate", "VSS")),
+                         (("mirror", "top"), ("VSS", "top", "mirror")),
+                         (("VSS", "mirror"), ("VSS", "VSS", "mirror"))):
+        fingers = [(gate, mirror["w"], mirror["l"]) for gate in gates]
+        rows_n.append(Row("nmos", 1.0, [("tap", "VSS"), (fingers, list(diffs)), ("tap", "VSS")]))
 
     # shunt: drains down to the VSHUNT edge, sources up, one poly bar for the gates
     count = shunt["fingers"]
     width, length = shunt["w"] / count, shunt["l"]
     pitch = length + 0.38
-    drains = [x for row in rows_n + [row_p] for net, x, _ in row.diffs if net == "gate"]
-    sx, sy = grid(sum(drains) / len(drains) - 0.7 - count * pitch), 2.8
+    drain = next(x for net, x, _ in row_p.diffs if net == "gate")
+    sx, sy = grid(drain - 0.7 - count * pitch), 2.8
     columns = [sx + 0.15 + index * pitch for index in range(count + 1)]
     for index in range(count):
         place(cell, "nmos", {"w": um(width), "l": um(length), "ng": "1"}, sx + index * pitch, sy)
@@ -574,7 +583,7 @@ def clamp():
     box(cell, "GatPoly", contact - 0.15, bar, contact + 0.15, bar + 0.3)
     box(cell, "Cont", contact - 0.08, bar + 0.07, contact + 0.08, bar + 0.23)
     box(cell, "Metal1", contact - 0.15, bar, contact + 0.15, bar + 0.3)
-    via(cell, contact, bar + 0.15, "Metal1", "Metal3")
+    via(cell, contact, bar + 0.15, "Metal1", trunk_metal("gate"))
     joints["gate", contact].append(bar + 0.15)
     strap_top = bar + 0.7
     for index, column in enumerate(columns):
@@ -600,7 +609,7 @@ def clamp():
                                           ["gate", "VSS", "ready_n"]), ("tap", "VSS")])
 
     # trunks near their pins, kept apart
-    rows = [row_s, rows_n[0], rows_n[1], row_p]
+    rows = [row_s, *rows_n, row_p]
     pins = collections.defaultdict(list)
     for row in rows:
         for net, x, *_ in row.gates + row.diffs:
@@ -608,7 +617,7 @@ def clamp():
         for net, x in row.taps:
             pins[net].append(x)
     trunks = {"gate": contact, "VSS": grid(columns[0] - 0.15)}
-    for net in ("mirror", "tail", "ready_n", "VSTORE", "READY", "TCLAMP", "VREF", "PBIAS"):
+    for net in ("mirror", "top", "foot", "tail", "ready_n", "VSTORE", "READY", "TCLAMP", "VREF", "PBIAS"):
         trunks[net] = grid(sum(pins[net]) / len(pins[net]))
     spread(trunks, [net for net in trunks if net not in ("gate", "VSS")])
     joints["VSS", trunks["VSS"]].append(strap_top + 0.75)
@@ -616,22 +625,24 @@ def clamp():
     row_s.plan(trunks)
     row_s.draw(cell, 0.6 + row_s.depth, trunks, joints)
     y = max(shunt_top, row_s.ceiling) + 0.6
-    for row in rows_n + [row_p]:
-        row.plan(trunks)
-        y += row.depth + (0.4 if row is row_p else 0.0)
-        row.draw(cell, y, trunks, joints)
-        y = row.ceiling + 0.6
+    for index, row in enumerate([row_p] + rows_n):
+        # the shunt gate's track runs over its own diode's gate, which keeps it off the substrate
+        row.plan(trunks, inline="gate" if index == 2 else None)
+        sign = -1 if index in (3, 4) else 1
+        y += row.height if sign < 0 else row.depth + (0.4 if row is row_p else 0.0)
+        row.draw(cell, y, trunks, joints, sign)
+        y = row.ceiling + (1.0 if row is row_p else 0.6)
     first, last = row_p.extent[0], row_p.extent[-1]
     well(cell, first[0] - 0.31, row_p.y - 0.31, last[1] + 0.31, row_p.y + max(row_p.width, 1.0) + 0.31)
     # the dummies sit closer than two implant edges allow, so one implant covers them and the pair
     devices = [extent for extent in row_p.extent if extent[2] == "device"]
-    box(cell, "pSD", devices[0][0] - 0.18, row_p.y - 0.3, devices[2][1] + 0.18, row_p.y + half_pair + 0.3)
+    box(cell, "pSD", devices[0][0] - 0.18, row_p.y - 0.3, devices[2][1] + 0.18, row_p.y + pair["w"] + 0.3)
     trunks_draw(cell, joints)
 
-    for net in ("VSTORE", "VSS", "VREF", "TCLAMP", "PBIAS", "READY", "gate", "mirror", "tail", "ready_n"):
+    for net in ("VSTORE", "VSS", "VREF", "TCLAMP", "PBIAS", "READY", "gate", "mirror", "top", "foot", "tail", "ready_n"):
         heights = joints.get((net, trunks[net]))
         if heights and len(heights) > 1:
-            label(cell, "Metal3", net, trunks[net], (min(heights) + max(heights)) / 2)
+            label(cell, trunk_metal(net), net, trunks[net], (min(heights) + max(heights)) / 2)
         else:
             row = next(row for row in rows if net in row.below or net in row.above)
             spans, level = (row.below, row.gate_y) if net in row.below else (row.above, row.drain_y)
