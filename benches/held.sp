@@ -3,7 +3,10 @@ held: output current of the rectifier into the storage node held at vstore, from
 .param period={1/freq}
 * the gate bias settles with a time constant near 110 ns, so the hold lasts 100 cycles or 200 ns
 .param holdcycles={max(100, ceil(200e-9*freq))}
-.param offset={freq < 1.5e9 ? 0.38 : 0.35}
+* gate offsets from the stage rails (those of slow_cold, which settles slowest) and rail levels as
+* fractions of vstore, from held runs of 1.2 us that had settled (doc/failures/rectifier-precharge.rst)
+.param offset={freq < 1.5e9 ? 0.44 : 0.40}
+.param rail1={freq < 1.5e9 ? 0.20 : 0.12} rail2={freq < 1.5e9 ? 0.47 : 0.41} rail3={freq < 1.5e9 ? 0.75 : 0.72}
 .csparam period={period}
 .csparam holdcycles={holdcycles}
 
@@ -21,11 +24,11 @@ x1 rfp rfn vstore 0 rectifier
 vhold vstore 0 {vstore}
 
 * stage rails and gate bias at their operating state
-.ic v(x1.rail1)={vstore/4} v(x1.rail2)={vstore/2} v(x1.rail3)={3*vstore/4}
-.ic v(x1.gna1)={0+offset} v(x1.gnb1)={0+offset} v(x1.gpa1)={1*vstore/4-offset} v(x1.gpb1)={1*vstore/4-offset}
-.ic v(x1.gna2)={1*vstore/4+offset} v(x1.gnb2)={1*vstore/4+offset} v(x1.gpa2)={2*vstore/4-offset} v(x1.gpb2)={2*vstore/4-offset}
-.ic v(x1.gna3)={2*vstore/4+offset} v(x1.gnb3)={2*vstore/4+offset} v(x1.gpa3)={3*vstore/4-offset} v(x1.gpb3)={3*vstore/4-offset}
-.ic v(x1.gna4)={3*vstore/4+offset} v(x1.gnb4)={3*vstore/4+offset} v(x1.gpa4)={4*vstore/4-offset} v(x1.gpb4)={4*vstore/4-offset}
+.ic v(x1.rail1)={rail1*vstore} v(x1.rail2)={rail2*vstore} v(x1.rail3)={rail3*vstore}
+.ic v(x1.gna1)={0+offset} v(x1.gnb1)={0+offset} v(x1.gpa1)={rail1*vstore-offset} v(x1.gpb1)={rail1*vstore-offset}
+.ic v(x1.gna2)={rail1*vstore+offset} v(x1.gnb2)={rail1*vstore+offset} v(x1.gpa2)={rail2*vstore-offset} v(x1.gpb2)={rail2*vstore-offset}
+.ic v(x1.gna3)={rail2*vstore+offset} v(x1.gnb3)={rail2*vstore+offset} v(x1.gpa3)={rail3*vstore-offset} v(x1.gpb3)={rail3*vstore-offset}
+.ic v(x1.gna4)={rail3*vstore+offset} v(x1.gnb4)={rail3*vstore+offset} v(x1.gpa4)={vstore-offset} v(x1.gpb4)={vstore-offset}
 
 .control
 save i(vhold)

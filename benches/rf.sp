@@ -4,7 +4,10 @@ rf bench: whole chain from the 50 ohm port, storage held then free for 300 cycle
 * the gate bias settles with a time constant near 110 ns, so the hold lasts 100 cycles or 200 ns
 .param holdcycles={max(100, ceil(200e-9*freq))}
 .param thold={holdcycles*period}
-.param offset={freq < 1.5e9 ? 0.38 : 0.35}
+* gate offsets from the stage rails (those of slow_cold, which settles slowest) and rail levels as
+* fractions of vstore, from held runs of 1.2 us that had settled (doc/failures/rectifier-precharge.rst)
+.param offset={freq < 1.5e9 ? 0.44 : 0.40}
+.param rail1={freq < 1.5e9 ? 0.20 : 0.12} rail2={freq < 1.5e9 ? 0.47 : 0.41} rail3={freq < 1.5e9 ? 0.75 : 0.72}
 .param code=3
 .param vopen={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 .csparam freq={freq}
@@ -43,11 +46,11 @@ vrelease release 0 pwl(0 1 {thold} 1 {thold+period/10} 0)
 * operating state at the start of the held phase; the bench adds the reference's settled
 * state at this storage level
 .ic v(out)={vstore} v(vstore)={vstore}
-.ic v(xchip.xrect.rail1)={vstore/4} v(xchip.xrect.rail2)={vstore/2} v(xchip.xrect.rail3)={3*vstore/4}
-.ic v(xchip.xrect.gna1)={0+offset} v(xchip.xrect.gnb1)={0+offset} v(xchip.xrect.gpa1)={1*vstore/4-offset} v(xchip.xrect.gpb1)={1*vstore/4-offset}
-.ic v(xchip.xrect.gna2)={1*vstore/4+offset} v(xchip.xrect.gnb2)={1*vstore/4+offset} v(xchip.xrect.gpa2)={2*vstore/4-offset} v(xchip.xrect.gpb2)={2*vstore/4-offset}
-.ic v(xchip.xrect.gna3)={2*vstore/4+offset} v(xchip.xrect.gnb3)={2*vstore/4+offset} v(xchip.xrect.gpa3)={3*vstore/4-offset} v(xchip.xrect.gpb3)={3*vstore/4-offset}
-.ic v(xchip.xrect.gna4)={3*vstore/4+offset} v(xchip.xrect.gnb4)={3*vstore/4+offset} v(xchip.xrect.gpa4)={4*vstore/4-offset} v(xchip.xrect.gpb4)={4*vstore/4-offset}
+.ic v(xchip.xrect.rail1)={rail1*vstore} v(xchip.xrect.rail2)={rail2*vstore} v(xchip.xrect.rail3)={rail3*vstore}
+.ic v(xchip.xrect.gna1)={0+offset} v(xchip.xrect.gnb1)={0+offset} v(xchip.xrect.gpa1)={rail1*vstore-offset} v(xchip.xrect.gpb1)={rail1*vstore-offset}
+.ic v(xchip.xrect.gna2)={rail1*vstore+offset} v(xchip.xrect.gnb2)={rail1*vstore+offset} v(xchip.xrect.gpa2)={rail2*vstore-offset} v(xchip.xrect.gpb2)={rail2*vstore-offset}
+.ic v(xchip.xrect.gna3)={rail2*vstore+offset} v(xchip.xrect.gnb3)={rail2*vstore+offset} v(xchip.xrect.gpa3)={rail3*vstore-offset} v(xchip.xrect.gpb3)={rail3*vstore-offset}
+.ic v(xchip.xrect.gna4)={rail3*vstore+offset} v(xchip.xrect.gnb4)={rail3*vstore+offset} v(xchip.xrect.gpa4)={vstore-offset} v(xchip.xrect.gpb4)={vstore-offset}
 
 .control
 save v(src) v(port) i(vport) v(rfp) v(rfn) i(vpinp) i(vpinn) v(out) i(vstorepin) i(vhold)

@@ -7,7 +7,7 @@ E {}
 T {four ccdd stages in series, rail k between stage k and stage k+1} -600 -560 0 0 0.2 0.2 {}
 T {switch gates ac-coupled from the other node, dc offset taken from the rf peaks of the switch nodes} -600 -530 0 0 0.2 0.2 {}
 T {gna/gnb charged from the peak of a/b, gpa/gpb from the trough, each bled to its own rail by a two-diode stack} -600 -500 0 0 0.2 0.2 {}
-T {the offset settles where charge and bleed balance, restoring in both directions with a time constant near 110 ns} -600 -470 0 0 0.2 0.2 {}
+T {the offset settles where charge and bleed balance, restoring in both directions with a time constant near 110 ns at tt; the drive devices are three times the first cut's so that it stays short at slow_cold} -600 -470 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=RFP}
 C {devices/iopin.sym} -600 -370 0 0 {name=p2 lab=RFN}
 C {devices/iopin.sym} -600 -340 0 0 {name=p3 lab=VSTORE}
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 2100 230 0 1 {name=l88 lab=gpb4,gpb3,gpb2,gpb1}
 T {same as cgpa} 2160 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1800 0 0 {name=MDA1
 l=0.13u
-w=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -346,10 +346,10 @@ C {devices/lab_pin.sym} 2820 1830 0 1 {name=l89 lab=gna1}
 C {devices/lab_pin.sym} 2820 1770 0 1 {name=l90 lab=a1}
 C {devices/lab_pin.sym} 2780 1800 0 0 {name=l91 lab=b1}
 C {devices/lab_pin.sym} 2820 1800 0 1 {name=l92 lab=rail1}
-T {lifts gna1 to the peak of a1 while b1 is low, width in step with the gate node} 2860 1760 0 0 0.2 0.2 {}
+T {lifts gna1 to the peak of a1 while b1 is low; 1.5u so the offset settles within the hold at slow_cold} 2860 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2910 1800 0 0 {name=MDB1
 l=0.13u
-w=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 2890 1800 0 0 {name=l95 lab=a1}
 C {devices/lab_pin.sym} 2930 1800 0 1 {name=l96 lab=rail1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1800 0 0 {name=MDC1
 l=0.5u
-w=0.3u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -371,10 +371,10 @@ C {devices/lab_pin.sym} 4220 1770 0 1 {name=l97 lab=gpa1}
 C {devices/lab_pin.sym} 4220 1830 0 1 {name=l98 lab=a1}
 C {devices/lab_pin.sym} 4180 1800 0 0 {name=l99 lab=b1}
 C {devices/lab_pin.sym} 4220 1800 0 1 {name=l100 lab=VSS}
-T {pulls gpa1 to the trough of a1 while b1 is high, l 0.5u for its lower threshold} 4260 1760 0 0 0.2 0.2 {}
+T {pulls gpa1 to the trough of a1 while b1 is high, l 0.5u for its lower threshold, 0.9u wide for settling at slow_cold} 4260 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4310 1800 0 0 {name=MDD1
 l=0.5u
-w=0.3u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -484,8 +484,8 @@ C {devices/lab_pin.sym} 4510 2000 0 0 {name=l135 lab=hpb1}
 C {devices/lab_pin.sym} 4550 2000 0 1 {name=l136 lab=rail1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2200 0 0 {name=MDA2
 l=0.13u
-w=0.85u
-ng=1
+w=2.55u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -497,8 +497,8 @@ C {devices/lab_pin.sym} 2820 2200 0 1 {name=l140 lab=rail2}
 T {as mda1, 1.7x for the larger gate node} 2860 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2910 2200 0 0 {name=MDB2
 l=0.13u
-w=0.85u
-ng=1
+w=2.55u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -509,7 +509,7 @@ C {devices/lab_pin.sym} 2890 2200 0 0 {name=l143 lab=a2}
 C {devices/lab_pin.sym} 2930 2200 0 1 {name=l144 lab=rail2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 2200 0 0 {name=MDC2
 l=0.5u
-w=0.3u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -522,7 +522,7 @@ C {devices/lab_pin.sym} 4220 2200 0 1 {name=l148 lab=VSS}
 T {same as mdc1} 4260 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4310 2200 0 0 {name=MDD2
 l=0.5u
-w=0.3u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -632,8 +632,8 @@ C {devices/lab_pin.sym} 4510 2400 0 0 {name=l183 lab=hpb2}
 C {devices/lab_pin.sym} 4550 2400 0 1 {name=l184 lab=rail2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2600 0 0 {name=MDA3
 l=0.13u
-w=1.5u
-ng=1
+w=4.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -645,8 +645,8 @@ C {devices/lab_pin.sym} 2820 2600 0 1 {name=l188 lab=rail3}
 T {as mda1, 3x for the larger gate node} 2860 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2910 2600 0 0 {name=MDB3
 l=0.13u
-w=1.5u
-ng=1
+w=4.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -657,7 +657,7 @@ C {devices/lab_pin.sym} 2890 2600 0 0 {name=l191 lab=a3}
 C {devices/lab_pin.sym} 2930 2600 0 1 {name=l192 lab=rail3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 2600 0 0 {name=MDC3
 l=0.5u
-w=0.3u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -670,7 +670,7 @@ C {devices/lab_pin.sym} 4220 2600 0 1 {name=l196 lab=VSS}
 T {same as mdc1} 4260 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4310 2600 0 0 {name=MDD3
 l=0.5u
-w=0.3u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -780,7 +780,7 @@ C {devices/lab_pin.sym} 4510 2800 0 0 {name=l231 lab=hpb3}
 C {devices/lab_pin.sym} 4550 2800 0 1 {name=l232 lab=rail3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3000 0 0 {name=MDA4
 l=0.13u
-w=3.0u
+w=4.5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -790,10 +790,10 @@ C {devices/lab_pin.sym} 2820 3030 0 1 {name=l233 lab=gna4}
 C {devices/lab_pin.sym} 2820 2970 0 1 {name=l234 lab=a4}
 C {devices/lab_pin.sym} 2780 3000 0 0 {name=l235 lab=b4}
 C {devices/lab_pin.sym} 2820 3000 0 1 {name=l236 lab=VSTORE}
-T {as mda1, 6x for the larger gate node} 2860 2960 0 0 0.2 0.2 {}
+T {as mda1, 3x: wider fingers break the row's n-well taps} 2860 2960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2910 3000 0 0 {name=MDB4
 l=0.13u
-w=3.0u
+w=4.5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -805,7 +805,7 @@ C {devices/lab_pin.sym} 2890 3000 0 0 {name=l239 lab=a4}
 C {devices/lab_pin.sym} 2930 3000 0 1 {name=l240 lab=VSTORE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 3000 0 0 {name=MDC4
 l=0.5u
-w=0.3u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -818,7 +818,7 @@ C {devices/lab_pin.sym} 4220 3000 0 1 {name=l244 lab=VSS}
 T {same as mdc1} 4260 2960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4310 3000 0 0 {name=MDD4
 l=0.5u
-w=0.3u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
