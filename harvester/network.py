@@ -178,8 +178,10 @@ def converge():
             for freq, z in loads.items()))
         if max(shifts.values()) < SETTLED_PCT:
             return True
-        loads = {freq: (z + synthesized[freq]) / 2 for freq, z in loads.items()}
-        write_impedances(loads)
+        write_impedances({freq: (z + synthesized[freq]) / 2 for freq, z in loads.items()})
+        # the network is synthesized from the file as written (rounded to 0.01 ohm), so that
+        # synthesizing from the committed file gives the committed application again
+        loads = load_impedances()
         design = synthesize(loads)
         write_application(design, loads)
         describe(design, loads)

@@ -147,6 +147,34 @@ def cpu_rows(folder):
     return rows
 
 
+DRAWN = ("rectifier", "clamp")
+
+
+def drawn_rows(signoff_folder):
+    """Each drawn cell's own sign-off run: its checks, size, wiring and the row on it alone."""
+    rows = [["Cell", "Verdict", "DRC", "LVS", "Layout fault", "Area (um2)", "Wiring (fF)", "Own row", "Worst",
+             "Limit"]]
+    for cell in DRAWN:
+        folder = signoff_folder / cell
+        report = json.loads((folder / "report.json").read_text())
+        checks = report["checks"]
+
+        def item(check):
+            entries = checks.get(check, {}).get("items", [])
+            if not entries:
+                return checks.get(check, {}).get("status", "not run")
+            return "; ".join(f"{entry['status']}: {entry['text']}" for entry in entries)
+
+        table = markdown_rows((folder / "spec" / "table.md").read_text())
+        own = table[1]
+        faults = checks.get("faults", {}).get("items", [])
+        rows.append([cell, report["verdict"], item("drc"), item("lvs"),
+                     "; ".join(f"{entry['name']} {entry['status']}" for entry in faults) or "none listed",
+                     f"{report['figures'][f'{cell}.area_um2']:.0f}", f"{report['figures'][f'{cell}.wiring_fF']:.1f}",
+                     own[0], f"{own[2]} {own[3]} ({own[4]})", own[1]])
+    return rows
+
+
 def loss_rows():
     rows = [["Band", "Balun (dB)", "Match (dB)", "Reflection (dB)", "Total (dB)", "Plan's budget (dB)"]]
     for freq, balun, match, reflection, total, budget in split_rows(load_impedances()):
@@ -187,6 +215,10 @@ def main(argv=None):
         loss = loss_rows()
         replace(README, "results", f"From {name}.\n\n" + markdown(results), rst=False)
         replace(README, "power", f"From the rf runs at tt, -10 dBm, 50 kohm, of {name}.\n\n" + markdown(power), rst=False)
+        replace(README, "compare", f"Schematic: `make compare` after {name}; extraction: that run.\n\n"
+                + markdown(comparison_rows(folder, pathlib.Path("build/schematic"))), rst=False)
+        replace(README, "drawn", f"From `signoff run signoff/rectifier.toml` and `signoff/clamp.toml` of the same "
+                "`make check`.\n\n" + markdown(drawn_rows(folder.parent)), rst=False)
         replace(README, "cpu", f"ngspice analysis seconds of {name}, one thread a run.\n\n" + markdown(cpu_rows(folder)),
                 rst=False)
         replace(DATASHEET, "characteristics", f"From {name}.\n\n" + list_table(results), rst=True)

@@ -69,7 +69,7 @@ def test_deck_puts_conditions_and_bench_parameters_after_the_defaults():
     lines = text.splitlines()
     assert lines[0].startswith("clamp")
     assert lines[-1] == ".end"
-    default = lines.index(".param code=3 core=0.15 ishunt=10u keep_state=0")
+    default = lines.index(".param code=3 core=0.15 level=1.2 ishunt=10u keep_state=0")
     assert lines.index(".param ishunt=1e-05", default) > default
     assert lines.index(".param code=5") > lines.index(".endc")
     assert lines[-2] == ".nodeset v(vstore)=1.2"
