@@ -21,8 +21,11 @@ that covers it. A finding whose test has not run yet says so.
      - serious
      - The gate offset is charged from the RF swing and bled to the stage rail, so it
        collapses at rest.
-     - leak bench at every corner prints each stage's reverse current and each
-       switch's gate-source voltage. Has run at every corner in the sign-off run named in the README: leakage_70c at most 31.1 nA (fast_hot), against 150 nA, with each stage's reverse current (22 nA a pair at fast_hot) and each switch's gate-source voltage printed.
+     - leak bench at every corner reads the rectifier's VSTORE pin and the shunt's VSHUNT
+       pin, and prints each switch's gate-source voltage from labelled nets; each stage's
+       reverse current from device currents is the leak_stages diagnostic, run with
+       ``--schematic``. Has run at every corner in the sign-off run of commit f90743d named in the README, on the extracted rectifier and
+       clamp: leakage_70c at most 37.2 nA (fast_hot), against 150 nA.
    * - DR2
      - out_2450 at slow_cold: drift counted from a cold precharge includes the charge
        taken by coupling capacitors and gate bias, and can change sign.
@@ -31,7 +34,11 @@ that covers it. A finding whose test has not run yet says so.
        started by .ic. The port measurement refuses a run whose held current and
        drift disagree in sign.
      - Port measurement tests with the held current at +5 % and -5 % of the load at
-       2.45 GHz, 0.7 V, and a case of opposite signs. Has run: the pytest cases pass, and every rf run of the sign-off run passed the sign check.
+       2.45 GHz, 0.7 V, and a case of opposite signs. Has run: the pytest cases pass, and
+       every rf run of the sign-off run of commit f90743d named in the README passed the sign check. The precharge now starts the stage
+       rails and gate bias from the settled state of long held runs, since a cold start
+       left the gate bias unsettled at slow_cold (failure note on the rectifier's
+       precharge).
    * - DR3
      - out_2450 at typical: a balun feeding the chip directly must resonate the chip
        at both bands and loses over 4 dB at 2.45 GHz.
@@ -39,7 +46,9 @@ that covers it. A finding whose test has not run yet says so.
      - Balun and match are synthesized together against the chip's large-signal
        impedance at both bands, in whichever order loses less.
      - Loss split of the application from an .ac run, terminated in the chip
-       impedance from the held rf runs. Has run (`make split`): 3.49 dB at 915 MHz against the plan's 3.0 dB and 3.50 dB at 2.45 GHz against 3.5 dB; the 915 MHz excess stands in the pending list.
+       impedance from the held rf runs. Has run (`make split`, on the extracted chip):
+       4.22 dB at 915 MHz against the plan's 3.0 dB and 4.23 dB at 2.45 GHz against
+       3.5 dB; the excess stands in the pending list.
    * - DR4
      - clamp_phase_margin at 1 uF, 100 uA: a voltage source breaking the loop at
        the shunt gate removes the gate capacitance and reads 80 degrees for 45.
@@ -47,7 +56,11 @@ that covers it. A finding whose test has not run yet says so.
      - Loop gain by double injection with the gate capacitance left on the OTA
        output.
      - stab bench: Tian's double injection against current injection alone at the
-       shunt drain, at the four (cext, ishunt) points. Has run at the twelve (corner, cext, ishunt) points of the sign-off run: the two methods agree within 0.16 degrees, and the worst margin is 80.6 degrees (slow_cold, 1 uF, 100 uA).
+       shunt drain, at the four (cext, ishunt) points. Has run at the twelve (corner,
+       cext, ishunt) points of the sign-off run of commit f90743d named in the README: the two methods agree within 0.59 degrees, and the
+       worst margin is 68.1 degrees (slow_cold, 1 uF, 100 uA). At the shunt's largest
+       current in the -6 dBm rf runs, 870 uA, the margin is 93.5 to 94.2 degrees at the
+       three corners (run recorded in the crossings document).
    * - DR5
      - quiescent at tt: the clamp's one supply pin carries the shunt, so a setpoint
        10 mV low reads 500 uA.
@@ -55,7 +68,8 @@ that covers it. A finding whose test has not run yet says so.
      - The shunt drain is its own port, VSHUNT, joined to VSTORE only in the top
        level. The iq bench feeds VSHUNT apart.
      - iq bench prints the current with the trim code stepped one either way.
-       Has run at tt: 256.7 nA in the sign-off run; 263.4 nA (+2.6 %) with the code one step up and 256.7 nA one step down.
+       Has run at tt in the sign-off run of commit f90743d named in the README: 288.0 nA; 305.3 nA (+6.0 %) with the code one step up
+       and 270.9 nA one step down.
    * - DR6
      - ref_startup: with the start-up device dead, a forced start made by an
        operating point lands in the same zero state and the row passes.
@@ -64,27 +78,41 @@ that covers it. A finding whose test has not run yet says so.
        forced core current and VREF are valid. The trim search that picks the code
        also holds PBIAS until 100 us and refuses a dead reference.
      - Planted fault with the start-up device removed must fail the row.
-       Has run: with the fault planted, the row reads 1.2 V (the top of the ramp) at all three corners and the faults check of the sign-off run passes; the intact design reads at most 0.550 V.
+       Has run: the faults check of the sign-off run of commit f90743d named in the README passes, so the row fails with the fault
+       planted; the intact design reads at most 0.699 V (slow_cold).
    * - DR7
      - clamp_setpoint at slow_cold: only the pg bench chose a trim code, so the clamp
        ran the mid code and fell under 1.1 V.
      - moderate
      - pg, clamp and iq share one trim search on the corner's nominal models at
        27 C, run in every sample.
-     - pg and clamp benches log trim_code at every corner. Has run: codes 3 (tt), 0 (slow_cold) and 6 (fast_hot) in every pg and clamp sample of the sign-off run. The run with the search forced to codes 0 and 7 has not been made.
+     - The code of each process is a design constant in the committed trim table
+       (``make trim``); every bench straps it and logs trim_code, and the trim bench
+       holds the table against a new search at each corner (row trim_table). Has run
+       in the sign-off run of commit f90743d named in the README: codes 4 (tt), 3 (slow_cold) and 4 (fast_hot), table current at all
+       three.
    * - DR8
      - CI time: serial model runs and repeated trim ramps pass 200 core-minutes.
      - serious
      - Held fit runs, one short trim run for all eight codes, CPU budget per bench.
      - CPU seconds of each bench read from the logs and listed with the results.
-       Has run: the README lists each bench's CPU seconds from the sign-off run. The rf runs stay over the plan's 90 s and stand in the pending list.
+       Has run: the README lists each bench's CPU seconds from the sign-off run of commit f90743d named in the README; see DR10.
    * - DR9
      - clamp_setpoint at fast_hot: a pull-down that the OTA overcomes in regulation
        adds about 100 mV to the setpoint.
      - moderate
      - Pull-downs switched by READY, off in regulation. Shunt sized at the OTA's
        highest output at slow_cold.
-     - clamp bench runs with the pull-downs present. Has run: clamp_setpoint 1.119 to 1.233 V over all corners and samples. The DC sweep of the shunt at slow_cold has not run and stands in the pending list.
+     - clamp bench runs with the pull-downs present, and a DC sweep of the extracted
+       shunt at slow_cold with the OTA at its highest output (shunt bench of the clamp's
+       own configuration). Has run: clamp_setpoint 1.1575 to 1.2412 V over all corners
+       and samples of the sign-off run of commit f90743d named in the README. The sweep (``signoff sim signoff/clamp.toml shunt --corner
+       slow_cold --at vstore=V``) sinks 7.0 uA at 1.20 V, 592 uA at 1.25 V, 734 uA at
+       1.30 V, 783 uA at 1.32 V (shunt gate 0.842 V) and 969 uA at 1.40 V. The
+       rectifier's excess current at 1.32 V, slow_cold, from held runs on the schematic,
+       is 32.5 uA at -6 dBm and 146 uA at 0 dBm (held current less the 26.4 uA of the
+       load), so the shunt sinks either with over 600 uA to spare; the row on it
+       (shunt_capacity, at least 500 uA) is met at 782.9 uA.
    * - PAD
      - RF rows can pass on a chip without pads: a rectifier of 0.18 pF plus 40 fF of
        pads exceeds the 0.2 pF on which the RF budget rests, and the match is tuned
@@ -93,4 +121,77 @@ that covers it. A finding whose test has not run yet says so.
      - An estimate of 80 fF per RF pad to VSS sits inside the top level, so every rf
        run, the impedance used for synthesis and the capacitance check include it.
      - Rows c_in_915 and c_in_2450 of the project's configuration hold the
-       differential pin capacitance from the held rf runs under 200 fF. Has run: at most 150.7 fF (slow_cold, 915 MHz) in the sign-off run. The model's runs must carry the same pads when the model is built.
+       differential pin capacitance from the held rf runs under 200 fF. Has run on the
+       extraction in the sign-off run of commit f90743d named in the README: at most 193.2 fF (slow_cold, 915 MHz). At the ff and wcs
+       crossing it reads 203.6 fF, which stands in the pending list. The model's runs
+       must carry the same pads when the model is built.
+   * - DR10
+     - CI time: an rf run holds for max(100 cycles, 200 ns), so it is 483 cycles at
+       915 MHz and 790 at 2.45 GHz; at 277 s an rf run and 34 s a pg sample, the
+       extraction, the model bench and two more faults put CI at 34 to 36 minutes.
+     - serious
+     - Reference cut from 199 to 52 devices, rf at 50 points a cycle (shown on the schematic at tt to move the
+       drift by at most 0.38 mV and the efficiency by at most 0.06 points against 80),
+       benches as decks with no shared results.
+     - Each bench's CPU seconds in the README and the wall time of one whole
+       ``make check`` on a clean clone. Has run (the sign-off run of commit f90743d named in the README): rf at tt 82.8 s (915 MHz) and
+       129.0 s (2.45 GHz) of ngspice analysis on one thread; pg 9.5 s a sample; 43.9
+       core-minutes in all; the whole ``.ci/run`` from a clean clone, ``make check``
+       included, took 11 min 13 s on 8 cores. The 2.45 GHz runs, 127 to 131 s, stand
+       over the plan's 120 s in the pending list.
+   * - DR11
+     - LVS of the rectifier: a coupling capacitor split into two common-centroid units
+       is matched as two parallel MIMs whose perimeters add; a MIM netlisted with its
+       plates reversed from the drawing mismatches too.
+     - serious
+     - The schematic contains the units that are drawn, each with the drawing's plate
+       order.
+     - The lvs items of the drawn cells' configurations. Has run in the same
+       ``make check``: rectifier 107 devices and 4 ports match, clamp 17 devices and 7
+       ports match; DRC has no violation in either.
+   * - DR12
+     - leakage_70c on the extraction: a deck that sums device currents stops on the
+       renumbered devices of an extracted netlist, and a met row fails.
+     - serious
+     - Rows' decks read pin currents and labelled nets only; every inner net that a
+       deck names is labelled on metal; device-level diagnostics (leak_stages) run with
+       ``--schematic``.
+     - leak and rf at fast_hot with the layout keys set. Has run in the sign-off run of commit f90743d named in the README: leak 37.2 nA
+       at fast_hot, rf at fast_hot 6.95 mV (915 MHz, 0.9 V) and 10.95 mV (2.45 GHz,
+       0.7 V) of drift, on the extracted rectifier and clamp.
+   * - DR13
+     - The model-moving fault never reaches the simulation when it patches only the
+       schematic of a drawn cell.
+     - serious
+     - The circuit fault in a drawn cell patches the schematic and the layout script
+       alike, or sits in a part that stays schematic and that the model stands for.
+     - The fault's run with LVS matching and the model's current under 18 uA. Not run:
+       the model is not built (pending list).
+   * - DR14
+     - c_in and S11 on the extraction: the coupling MIMs' bottom plates and a close RF
+       pair add about 26 fF, and the match stays tuned to the schematic.
+     - moderate
+     - Bottom plates on the pin side and counted, RF pair spaced wider, the network
+       synthesized again on the extracted chip impedance.
+     - c_in and s11 at slow_cold on the extraction, and ``make synthesis`` on the
+       extraction. Has run: c_in 193.2 fF (915 MHz) and 186.7 fF (2.45 GHz), S11
+       -13.12 dB and -11.02 dB at slow_cold in the sign-off run of commit f90743d named in the README; ``make synthesis`` converged on
+       the extraction with the chip impedance 0.29 % (915 MHz) and 0.37 % (2.45 GHz)
+       from the one synthesized for. The extraction still adds 45 to 50 fF to the
+       schematic's pin capacitance against the plan's 30 fF (pending list).
+   * - DR15
+     - Trim: steps of ratio 1.52 leave a residual of 15 to 16 mV against the 13 mV
+       budgeted.
+     - moderate
+     - The trim range is centred and the largest step at VSTORE is at most 30 mV.
+     - The trim bench prints the eight VREFs and the largest step at each corner. Has
+       run in the sign-off run of commit f90743d named in the README: largest step 28.25 mV (tt), 27.98 mV (slow_cold) and 28.92 mV
+       (fast_hot), codes 4, 3 and 4 (rows trim_step and trim_code).
+   * - DR16
+     - model_agreement: a held block run gives 26.1 % at tt where the whole-chain rf
+       run gives 24.67 %, so the choice of transistor figure spends half the 3 points.
+     - moderate
+     - The model bench compares the model with its own whole-chain rf run at -10 dBm,
+       915 MHz, 0.9 V, efficiency defined as in pce_915.
+     - pce_error_pp at every corner with both efficiencies printed. Not run: the model
+       is not built (pending list).

@@ -25,7 +25,7 @@ def power_split(spec, out):
         axes.bar(labels, rows[:, column], bottom=bottom, label=name, width=0.5)
         bottom += rows[:, column]
     axes.set_ylabel("uW of the 100 uW available")
-    axes.set_title("Power split at -10 dBm, tt (schematic)")
+    axes.set_title("Power split at -10 dBm, tt (rectifier and clamp extracted)")
     axes.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
     figure.savefig(out / "power_split.png")
@@ -41,7 +41,7 @@ def startup(spec, out):
     axes.set_xlabel("VSTORE (V), 1 s ramp from 0 V")
     axes.set_ylabel("V")
     axes.set_xlim(0, 1.2)
-    axes.set_title("Reference start-up, tt (schematic)")
+    axes.set_title("Reference start-up, tt (reference schematic, clamp extracted)")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
