@@ -137,7 +137,8 @@ that covers it. A finding whose test has not run yet says so.
        ``make check`` on a clean clone. Has run (the sign-off run of commit f90743d named in the README): rf at tt 82.8 s (915 MHz) and
        129.0 s (2.45 GHz) of ngspice analysis on one thread; pg 9.5 s a sample; 43.9
        core-minutes in all; the whole ``.ci/run`` from a clean clone, ``make check``
-       included, took 11 min 13 s on 8 cores. The 2.45 GHz runs, 127 to 131 s, stand
+       included, took 11 min 13 s on 8 cores (14 min 27 s in a second clean-clone run of
+       commit e214a39, with the same results). The 2.45 GHz runs, 127 to 131 s, stand
        over the plan's 120 s in the pending list.
    * - DR11
      - LVS of the rectifier: a coupling capacitor split into two common-centroid units

@@ -167,7 +167,7 @@ ngspice analysis seconds of `signoff run signoff/harvester.toml` (signoff 1.6c, 
 
 <!-- end of cpu -->
 
-Of the rf runs in that table, the two at tt, -10 dBm took 82.8 s (915 MHz, 483 cycles) and 129.0 s (2.45 GHz, 790 cycles), eight runs sharing the machine; the runs at 2.45 GHz stand over the plan's 120 s in the pending list. The whole `.ci/run` of that commit on a clean clone with an empty HOME, `make check` included, took 11 min 13 s of wall time on 8 cores (61.8 CPU-minutes).
+Of the rf runs in that table, the two at tt, -10 dBm took 82.8 s (915 MHz, 483 cycles) and 129.0 s (2.45 GHz, 790 cycles), eight runs sharing the machine; the runs at 2.45 GHz stand over the plan's 120 s in the pending list. The whole `.ci/run` of that commit on a clean clone with an empty HOME, `make check` included, took 11 min 13 s of wall time on 8 cores (61.8 CPU-minutes); a second clean-clone run, of commit e214a39 (documents only changed), took 14 min 27 s and gave the same results table.
 
 ## Sign-off
 
