@@ -1,12 +1,7 @@
 held: output current of the rectifier into the storage node held at vstore, from the 50 ohm port
 .param freq=915e6 pin_dbm=-10 vstore=0.9
 .param period={1/freq}
-* the gate bias settles with a time constant near 110 ns, so the hold lasts 100 cycles or 200 ns
-.param holdcycles={max(100, ceil(200e-9*freq))}
-* gate offsets from the stage rails (those of slow_cold, which settles slowest) and rail levels as
-* fractions of vstore, from held runs of 1.2 us that had settled (doc/failures/rectifier-precharge.rst)
-.param offset={freq < 1.5e9 ? 0.44 : 0.40}
-.param rail1={freq < 1.5e9 ? 0.20 : 0.12} rail2={freq < 1.5e9 ? 0.47 : 0.41} rail3={freq < 1.5e9 ? 0.75 : 0.72}
+.include benches/precharge.spice
 .csparam period={period}
 .csparam holdcycles={holdcycles}
 

@@ -1,13 +1,8 @@
 rf bench: whole chain from the 50 ohm port, storage held then free for 300 cycles
 .param freq=915e6 pin_dbm=-10 vstore=0.9 rload=50e3
 .param period={1/freq}
-* the gate bias settles with a time constant near 110 ns, so the hold lasts 100 cycles or 200 ns
-.param holdcycles={max(100, ceil(200e-9*freq))}
+.include benches/precharge.spice
 .param thold={holdcycles*period}
-* gate offsets from the stage rails (those of slow_cold, which settles slowest) and rail levels as
-* fractions of vstore, from held runs of 1.2 us that had settled (doc/failures/rectifier-precharge.rst)
-.param offset={freq < 1.5e9 ? 0.44 : 0.40}
-.param rail1={freq < 1.5e9 ? 0.20 : 0.12} rail2={freq < 1.5e9 ? 0.47 : 0.41} rail3={freq < 1.5e9 ? 0.75 : 0.72}
 .param code=3
 .param vopen={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 .csparam freq={freq}

@@ -50,11 +50,10 @@ def settled(folder, prefixes, names):
 # forced starts of each deck, tried in turn until ngspice completes: the reference's core node;
 # for the clamp deck also the storage level that PBIAS starts at; for the pg deck last runs at
 # finer time steps, because in 5 of 160 samples ngspice stopped on 'timestep too small' from
-# every start at 1 us (doc/failures/bench-pg-step.rst)
-STARTS = {"clamp": [{"core": core, "level": level} for level in (1.2, 1.1) for core in trim.CORE_STARTS],
-          "pg": [{"core": core} for core in trim.CORE_STARTS]
-          + [{"core": trim.CORE_STARTS[0], "tstep": step} for step in ("0.5u", "0.3u")]}
+# every start at 1 us (failure note "Power-good ramp stopped on the solver's time step")
 CORE_ONLY = [{"core": core} for core in trim.CORE_STARTS]
+STARTS = {"clamp": [{"core": core, "level": level} for level in (1.2, 1.1) for core in trim.CORE_STARTS],
+          "pg": CORE_ONLY + [{"core": trim.CORE_STARTS[0], "tstep": step} for step in ("0.5u", "0.3u")]}
 
 
 def started(folder, bench, header, netlist, params):
