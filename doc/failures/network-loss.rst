@@ -9,8 +9,8 @@ recorded, each read with ``make split``:
    915 MHz (balun 1.35, match 1.85, reflection 0.28) and 3.50 dB at 2.45 GHz (balun
    2.01, match 1.19, reflection 0.29).
 2. Synthesized again against the extracted chip (``make synthesis`` converging on the
-   held rf runs at tt): 4.22 dB at 915 MHz (balun 1.48, match 2.46, reflection 0.28) and
-   4.23 dB at 2.45 GHz (balun 1.96, match 1.96, reflection 0.31).
+   held rf runs at tt): 4.22 dB at 915 MHz (balun 1.47, match 2.47, reflection 0.28) and
+   4.23 dB at 2.45 GHz (balun 1.95, match 1.97, reflection 0.32).
 3. A robust synthesis that weighted the slow_cold impedance beside the typical one: it
    gained 0.31 dB at slow_cold, 915 MHz, and lost 0.55 dB at slow_cold, 2.45 GHz, so it
    was not adopted.
