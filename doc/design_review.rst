@@ -138,7 +138,9 @@ that covers it. A finding whose test has not run yet says so.
        129.0 s (2.45 GHz) of ngspice analysis on one thread; pg 9.5 s a sample; 43.9
        core-minutes in all; the whole ``.ci/run`` from a clean clone, ``make check``
        included, took 11 min 13 s on 8 cores (14 min 27 s in a second clean-clone run of
-       commit e214a39, with the same results). The 2.45 GHz runs, 127 to 131 s, stand
+       commit e214a39, with the same results). The analysis seconds follow the machine's
+       load: in a third clean-clone run, of commit c6ce2e2, the rf run at tt, 915 MHz,
+       took 113.6 s and the 2.45 GHz runs 184 to 201 s, with the same results. The 2.45 GHz runs, 127 to 131 s, stand
        over the plan's 120 s in the pending list.
    * - DR11
      - LVS of the rectifier: a coupling capacitor split into two common-centroid units
