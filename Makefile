@@ -7,11 +7,12 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = rectifier reference divider detector clamp
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
-BENCHES = rf leak pg clamp iq stab startup trim
+BENCHES = rf leak pg clamp iq stab startup trim model
+MODEL = build/model/rectifier_model.osdi
 
 LAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists layout tests typical check compare signoff synthesis split trim lock pending $(BENCHES:%=bench-%) clean
+.PHONY: all netlists layout model tests typical check compare signoff synthesis split trim pdr-sweep lock pending $(BENCHES:%=bench-%) clean
 
 all: netlists
 
@@ -23,11 +24,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
+# the rectifier's Verilog-A model, which the model bench fits and every deck can load
+model: $(MODEL)
+
+$(MODEL): model/rectifier_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # the drawn core: build/layout/*.gds and the committed doc/plots/layout_*.png
 layout:
 	$(LAYOUT_ENV) klayout -zz -r layout/core.py
 
-$(BENCHES:%=bench-%): bench-%: netlists
+$(BENCHES:%=bench-%): bench-%: netlists model
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 tests:
@@ -39,7 +47,7 @@ typical: netlists
 
 # CI: netlists, layout, tests, then every configuration whole, then the rf runs at tt on the
 # schematics for the comparison with the extraction; the pending list is printed either way
-check: netlists layout tests
+check: netlists layout model tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory compare || status=1; \
 	echo; echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; exit $$status
@@ -65,10 +73,17 @@ trim: netlists
 	-signoff sim $(CONFIG) trim --out build/trim
 	$(PYTHON) -m harvester.trim table build/trim
 
+# the fitted model at every corner from -20 to 0 dBm at both bands, recorded under doc/ with
+# the held runs on transistors at -10 dBm that the I(V) plot sets beside the model
+pdr-sweep: netlists layout model
+	-signoff sim $(CONFIG) model --out build/pdr
+	-signoff sim signoff/rectifier.toml held --corner tt --at freq=915e6,2.45e9 --at vstore=0.6,0.8,1.0,1.2,1.4 --out build/pdr_iv
+	$(PYTHON) -m harvester.pdr build/pdr build/pdr_iv
+
 lock:
 	signoff lock
 
-signoff: netlists layout
+signoff: netlists layout model
 	for config in $(CONFIGS); do signoff run $$config; done
 
 pending:

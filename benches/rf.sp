@@ -29,14 +29,7 @@ xchip rfp rfn vstore 0 trim2 trim1 trim0 pgood harvester
 xstraps vstore 0 trim2 trim1 trim0 straps code={code}
 cmcu pgood 0 5p
 
-* storage pin, reservoir stand-in, load, and the held source with its release switch
-vstorepin vstore out 0
-creservoir out 0 100p
-rload out 0 {rload}
-vhold hold 0 {vstore}
-shold hold out release 0 holdswitch
-vrelease release 0 pwl(0 1 {thold} 1 {thold+period/10} 0)
-.model holdswitch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
+.include benches/storage.spice
 
 * operating state at the start of the held phase; the bench adds the reference's settled
 * state at this storage level
@@ -49,11 +42,19 @@ vrelease release 0 pwl(0 1 {thold} 1 {thold+period/10} 0)
 
 .control
 save v(src) v(port) i(vport) v(rfp) v(rfn) i(vpinp) i(vpinn) v(out) i(vstorepin) i(vhold)
+
+* inner rectifier nets that carry a MOS terminal, for the ratings in harvester/ratings.py
+set rectnets = ( a1 a2 a3 a4 b1 b2 b3 b4 rail1 rail2 rail3 gna1 gna2 gna3 gna4 gnb1 gnb2 gnb3 gnb4 gpa1 gpa2 gpa3 gpa4 gpb1 gpb2 gpb3 gpb4 hna1 hna2 hna3 hna4 hnb1 hnb2 hnb3 hnb4 hpa1 hpa2 hpa3 hpa4 hpb1 hpb2 hpb3 hpb4 )
+foreach net $rectnets
+  save v(xchip.xrect.$net)
+end
+
 let points = 50
 let step = period/points
 let stop = (holdcycles + 300)*period
 tran $&step $&stop 0 $&step
 rusage time
+set tran = $curplot
 linearize v(src) v(port) i(vport) v(rfp) v(rfn) i(vpinp) i(vpinn) v(out) i(vstorepin) i(vhold)
 set run = $curplot
 
@@ -88,5 +89,24 @@ foreach window hold free
   wrdata rf_{$window}.data v_src v_port i_port v_rfp v_rfn i_rfp i_rfn v_store i_store i_hold
   setplot $run
 end
+
+* rectifier nets as v_NET by their cell's names, on the solver's own time points; VSTORE is read
+* at out behind the 0 V pin source, because v(vstore) is not saved and would silently return the
+* parameter of that name
+* The ratings take the whole run, since the held phase at the row's storage level peaks no lower
+* than the free run, where the clamp pulls VSTORE down. The largest values come in the first
+* cycles after the precharged start, a few tens of mV above the settled hold.
+setplot new
+let time = {$tran}.time
+let v_vstore = {$tran}.v(out)
+let v_vss = 0*time
+set columns = ( v_vstore v_vss )
+foreach net $rectnets
+  let v_$net = {$tran}.v(xchip.xrect.$net)
+  set columns = ( $columns v_$net )
+end
+setscale time
+wrdata rf_nets.data $columns
+setplot $run
 .endc
 .end

@@ -1,14 +1,14 @@
 """Command benches: the decks under benches/ with the corner's trim code, the run's conditions
 and, where a deck starts from it, the settled state of the same corner and sample.
 
-    python3 -m harvester.bench rf|stab|pg|clamp|iq|startup|leak|leak_stages|shunt|trim
+    python3 -m harvester.bench rf|stab|pg|clamp|iq|startup|leak|leak_stages|shunt|trim|model
 """
 
 import os
 import pathlib
 import sys
 
-from harvester import port, spice, trim
+from harvester import fit, model, port, ratings, spice, trim
 
 # figures each deck prints, in the order the log gives them
 FIGURES = {
@@ -63,9 +63,9 @@ def started(folder, bench, header, netlist, params):
                              STARTS.get(bench, CORE_ONLY))
 
 
-def reference_state(folder, header, netlist, code):
+def reference_state(folder, header, netlist, code, params=None):
     """The housekeeping settled at the run's storage level (benches/settle.sp)."""
-    started(folder, "settle", header, netlist, {"code": code})
+    started(folder, "settle", header, netlist, {"code": code, **(params or {})})
     state = settled(folder, ("xref.",), ("vref", "pbias", "ready", "vstore"))
     if not state.get("ready", 0) > 0.5 * state["vstore"]:
         raise spice.SimulationError(f"READY is low after the settle run at {state['vstore']} V")
@@ -76,6 +76,28 @@ def regulated_state(folder, header, netlist, code):
     """The regulated clamp loop of this corner and sample, from the clamp deck."""
     started(folder, "clamp", header, netlist, {"code": code, "keep_state": 1})
     return settled(folder, STATE_PREFIXES, STATE_NODES)
+
+
+def chain_run(folder, header, netlist, code, params=None):
+    """The rf deck from the housekeeping's settled state at the run's storage level; params
+    set the run's conditions where the header does not."""
+    state = reference_state(folder, header, netlist, code, params)
+    starts = " ".join(f"v(xchip.{name})={value:.6g}" for name, value in sorted(state.items()))
+    spice.run(folder, "rf", spice.deck("rf", header, netlist, {"code": code, **(params or {})}, [f".ic {starts}"]))
+
+
+def model_bench(folder, header, netlist, code):
+    """The fit runs, the fit and the comparison of harvester.model at this corner."""
+    def whole_chain(sub):
+        chain_run(sub, header, netlist, code, model.COMPARE)
+        return port.figures(sub)
+
+    def rest_current(sub):
+        temp = os.environ.get("SIGNOFF_TEMP", "27")
+        figures = started(sub, "leak", header, netlist, {"code": code, "temp": temp})
+        return spice.require(figures, "irect", log=f"in {sub}")[0]
+
+    return model.bench(folder, header, netlist, code, os.environ.get("SIGNOFF_CORNER", ""), whole_chain, rest_current)
 
 
 def trim_bench(folder, header, netlist, process):
@@ -99,7 +121,7 @@ def trim_bench(folder, header, netlist, process):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    kinds = ("rf", "stab", "pg", "clamp", "iq", "startup", "leak", "leak_stages", "shunt", "trim")
+    kinds = ("rf", "stab", "pg", "clamp", "iq", "startup", "leak", "leak_stages", "shunt", "trim", "model")
     if len(argv) != 1 or argv[0] not in kinds:
         print(f"usage: python3 -m harvester.bench {'|'.join(kinds)}", file=sys.stderr)
         return 2
@@ -115,12 +137,13 @@ def main(argv=None):
 
         code = trim.code_for(process)
         print(f"trim_code = {code}")
+        if kind == "model":
+            return model_bench(folder, header, netlist, code)
         if kind == "rf":
-            state = reference_state(folder, header, netlist, code)
-            starts = " ".join(f"v(xchip.{name})={value:.6g}" for name, value in sorted(state.items()))
-            spice.run(folder, "rf", spice.deck("rf", header, netlist, {"code": code}, [f".ic {starts}"]))
-            figures = port.run(folder)
-            return 0 if figures["drift_mv"] is not None else 1
+            chain_run(folder, header, netlist, code)
+            port.run(folder)
+            ratings.run(folder)
+            return 0
         if kind == "stab":
             state = regulated_state(folder, header, netlist, code)
             guesses = " ".join(f"v({name})={value:.6g}" for name, value in sorted(state.items()))
@@ -135,7 +158,7 @@ def main(argv=None):
                 if name in figures:
                     print(f"{name} = {figures[name]:.6g}")
 
-    except (spice.SimulationError, port.MeasurementError, trim.TrimError, OSError, KeyError) as error:
+    except (spice.SimulationError, port.MeasurementError, trim.TrimError, fit.FitError, OSError, KeyError) as error:
         print(f"{kind}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,4 +1,4 @@
-"""Datasheet plots from a sign-off run's typical-corner runs."""
+"""Datasheet plots from a sign-off run's typical-corner runs, and the application's S11."""
 
 import pathlib
 import sys
@@ -8,6 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from harvester import sweep_s11
 from harvester.results import typical_rf_figures
 
 OUT = pathlib.Path(__file__).resolve().parents[1] / "doc" / "plots"
@@ -49,12 +50,44 @@ def startup(spec, out):
     plt.close(figure)
 
 
+def s11(out):
+    """S11 of the application around each band, the chip held as the parallel R and C of its
+    impedance at the band centre. Away from the centre the curve assumes that the chip's
+    parallel R and C stay fixed, because the large-signal impedance is measured only there."""
+    found = sweep_s11.curves()
+    sweep_s11.describe(found)
+    figure, panels = plt.subplots(1, 2, figsize=(5, 3.2), dpi=100, sharey=True)
+    for axes, (centre, curve) in zip(panels, found.items()):
+        axes.plot(curve["freqs"] / 1e9, curve["s11_db"])
+        axes.axhline(sweep_s11.LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
+        axes.axvline(centre / 1e9, color="grey", linestyle=":", linewidth=0.8)
+        if curve["edges"] is not None:
+            axes.axvspan(*(edge / 1e9 for edge in curve["edges"]), color="tab:green", alpha=0.15)
+        axes.plot(centre / 1e9, curve["centre_db"], "o", color="tab:blue", markersize=3)
+        axes.annotate(f"{curve['centre_db']:.1f} dB", (centre / 1e9, curve["centre_db"]),
+                      textcoords="offset points", xytext=(-4, -12), ha="right", fontsize=8)
+        axes.set_title(f"{centre / 1e6:g} MHz" if centre < 1e9 else f"{centre / 1e9:g} GHz", fontsize=9)
+        axes.set_xlabel("frequency (GHz)")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("S11 (dB)")
+    figure.suptitle("S11 at the 50 ohm port, tt, -10 dBm\n"
+                    "chip R, C and inductor R (Q 10) held at the band centre", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "s11.png")
+    plt.close(figure)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    spec = pathlib.Path(argv[0] if argv else "build/signoff/harvester/spec")
     OUT.mkdir(parents=True, exist_ok=True)
+    # s11 needs no run folder
+    if argv[:1] == ["s11"]:
+        s11(OUT)
+        return 0
+    spec = pathlib.Path(argv[0] if argv else "build/signoff/harvester/spec")
     power_split(spec, OUT)
     startup(spec, OUT)
+    s11(OUT)
     return 0
 
 

@@ -16,6 +16,7 @@ import numpy as np
 SOURCE_OHMS = 50.0
 WINDOW_CYCLES = 20
 HOLD_AGREEMENT = 0.02
+POWER_AGREEMENT = 0.01
 
 COLUMNS = ("time", "v_src", "v_port", "i_port", "v_rfp", "v_rfn", "i_rfp",
            "i_rfn", "v_store", "i_store", "i_hold")
@@ -110,7 +111,7 @@ def measure(params, hold, free):
     i_port = phasor(free["i_port"], time, freq)
     p_available = abs(v_src) ** 2 / (8.0 * SOURCE_OHMS)
     p_expected = 1e-3 * 10 ** (params["pin_dbm"] / 10.0)
-    if abs(p_available / p_expected - 1.0) > 0.01:
+    if abs(p_available / p_expected - 1.0) > POWER_AGREEMENT:
         raise MeasurementError(f"source gives {p_available * 1e6:.3f} uW available, "
                                f"the row asks for {p_expected * 1e6:.3f} uW")
 
@@ -172,20 +173,34 @@ def impedance_shift(params, z_chip, path=IMPEDANCE):
     return None
 
 
-def run(folder, impedance=IMPEDANCE):
+def measured(folder, impedance=IMPEDANCE):
     params = read_params(os.path.join(folder, "rf.params"))
     hold = read_window(os.path.join(folder, "rf_hold.data"))
     free = read_window(os.path.join(folder, "rf_free.data"))
     figures = measure(params, hold, free)
     figures["z_chip_shift_pct"] = impedance_shift(params, complex(figures["z_chip_re"], figures["z_chip_im"]),
                                                   impedance)
-    for name, value in figures.items():
-        if value is not None:
-            print(f"{name} = {value:.6g}")
+    return figures
+
+
+def refuse(figures):
     if figures["drift_mv"] is None:
         raise MeasurementError(f"held current {figures['i_hold_ua']:.4g} uA and the drift disagree in sign: "
                                "run refused")
     return figures
+
+
+def figures(folder, impedance=IMPEDANCE):
+    """The port figures of one rf run, printing nothing."""
+    return refuse(measured(folder, impedance))
+
+
+def run(folder, impedance=IMPEDANCE):
+    figures = measured(folder, impedance)
+    for name, value in figures.items():
+        if value is not None:
+            print(f"{name} = {value:.6g}")
+    return refuse(figures)
 
 
 def main():

@@ -5,12 +5,18 @@
 RUN_FOLDER is the sign-off run's folder (default build/signoff/harvester). Each table is
 replaced between its two marker lines, and the first line of each says which run made it.
 The rows, limits and worst values come from the run's own table (spec/table.md) and
-report.json; the power terms from the rf runs at tt; the CPU seconds from the ngspice logs;
-the loss split from an .ac run of spice/application.spice.
+report.json; the electrical characteristics from its values.csv and, for figures that no row
+judges, from the benches' command logs; the power terms from the rf runs at each corner; the
+CPU seconds from the ngspice logs; the loss split from an .ac run of spice/application.spice.
+The drawn cells' runs are read beside RUN_FOLDER, and the schematic comparison from
+build/schematic beside its build folder (RUN_FOLDER/../../schematic).
 """
 
+import collections
+import csv
 import datetime
 import json
+import math
 import pathlib
 import subprocess
 import sys
@@ -22,10 +28,12 @@ from harvester.split import rows as split_rows
 
 README = pathlib.Path("README.md")
 DATASHEET = pathlib.Path("doc/datasheet.rst")
+CONFIGS = pathlib.Path("signoff")
+TYPICAL = "tt"
 
-# the rf runs at tt whose power terms are tabled and plotted, by band
-TYPICAL_RF_RUNS = {"915 MHz, VSTORE 0.9 V": "tt_freq_915000000.0_pin_dbm_-10_rload_50000.0_vstore_0.9",
-              "2.45 GHz, VSTORE 0.7 V": "tt_freq_2450000000.0_pin_dbm_-10_rload_50000.0_vstore_0.7"}
+# the rf runs whose power terms are tabled and plotted, by band
+BANDS = {"915 MHz, VSTORE 0.9 V": {"freq": 915e6, "pin_dbm": -10, "rload": 50e3, "vstore": 0.9},
+         "2.45 GHz, VSTORE 0.7 V": {"freq": 2.45e9, "pin_dbm": -10, "rload": 50e3, "vstore": 0.7}}
 POWER_TERMS = [("p_in_ac_uw", "P_IN,AC", "uW"), ("p_loss_imn_uw", "P_LOSS,IMN", "uW"),
                ("p_loss_rec_uw", "P_LOSS,REC", "uW"), ("p_out_dc_uw", "P_OUT,DC", "uW"),
                ("pce_pct", "efficiency", "%"), ("s11_db", "S11", "dB"),
@@ -37,13 +45,94 @@ class ResultsError(Exception):
     pass
 
 
-def run_name(folder):
+def run_name(folder, config="harvester"):
     """The run that made the tables: signoff's version, its verdict, the date and the commit."""
     report = json.loads((folder / "report.json").read_text())
     when = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.timezone.utc)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    return (f"`signoff run signoff/harvester.toml` (signoff {report['version']}, verdict {report['verdict']}, "
+    commit = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip()
+    return (f"`signoff run signoff/{config}.toml` (signoff {report['version']}, verdict {report['verdict']}, "
             f"{when:%Y-%m-%d %H:%M} UTC, sources of commit {commit or 'unknown'})")
+
+
+def configuration(path):
+    """A sign-off configuration with the file it includes merged in (lists joined)."""
+    data = tomllib.loads(pathlib.Path(path).read_text())
+    included = data.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in configuration(name).items():
+            if isinstance(value, list) and isinstance(data.get(key), list):
+                data[key] = value + data[key]
+            else:
+                data.setdefault(key, value)
+    return data
+
+
+def where_fields(where):
+    """Corner and conditions of a run as signoff words it ("tt temp=0 sample 6"), the sample left out."""
+    words = where.split()
+    if not words:
+        raise ResultsError("a run with no corner")
+    conditions = {}
+    index = 1
+    while index < len(words):
+        if words[index] == "sample" and index + 1 < len(words) and words[index + 1].isdigit():
+            index += 2
+            continue
+        key, equals, value = words[index].partition("=")
+        if not equals:
+            raise ResultsError(f"cannot read the run's conditions {where!r}")
+        try:
+            conditions[key] = float(value)
+        except ValueError:
+            conditions[key] = value
+        index += 1
+    return words[0], conditions
+
+
+def at(where, corner, conditions):
+    """Whether a run is at the corner and meets every given condition."""
+    run_corner, run_conditions = where_fields(where)
+    if run_corner != corner:
+        return False
+    for key, value in conditions.items():
+        if key not in run_conditions:
+            return False
+        if isinstance(value, str) or isinstance(run_conditions[key], str):
+            if str(value) != str(run_conditions[key]):
+                return False
+        elif not math.isclose(value, run_conditions[key], rel_tol=1e-9, abs_tol=1e-15):
+            return False
+    return True
+
+
+def bench_runs(folder, bench):
+    """Each run of a bench as (where, figures printed in its command log)."""
+    runs = []
+    spec = pathlib.Path(folder) / "spec" / bench
+    if not spec.is_dir():
+        return runs
+    for run in sorted(path for path in spec.iterdir() if path.is_dir()):
+        header = run / "header.spice"
+        if not header.is_file():
+            raise ResultsError(f"no header.spice in {run}, so its corner is unknown")
+        first = header.read_text().splitlines()[:1]
+        if not first or not first[0].startswith("*"):
+            raise ResultsError(f"{header} does not begin with the run's corner")
+        figures = {}
+        for log in ("command.log", "run.log"):
+            if (run / log).is_file():
+                figures.update(spice.printed((run / log).read_text(errors="replace")))
+        runs.append((first[0].lstrip("*").strip(), figures))
+    return runs
+
+
+def band_run(runs, corner, band):
+    """What the one rf run at the corner and the band printed."""
+    found = [figures for where, figures in runs if at(where, corner, BANDS[band])]
+    if len(found) != 1:
+        raise ResultsError(f"{len(found)} rf runs at {corner}, {band}, expected one")
+    return found[0]
 
 
 def markdown_rows(text):
@@ -98,22 +187,17 @@ def markdown(rows):
 
 def typical_rf_figures(folder):
     """What the rf runs at tt printed, by band, from their command logs."""
-    columns = {}
-    for band, run in TYPICAL_RF_RUNS.items():
-        log = folder / "spec" / "rf" / run / "command.log"
-        if not log.is_file():
-            raise ResultsError(f"no rf run {log}")
-        columns[band] = spice.printed(log.read_text())
-    return columns
+    runs = bench_runs(folder, "rf")
+    return {band: band_run(runs, TYPICAL, band) for band in BANDS}
 
 
 def comparison_rows(extracted, schematic):
     """Each RF figure at tt on the schematic and on the extraction, by band."""
     sides = {"schematic": typical_rf_figures(schematic), "extraction": typical_rf_figures(extracted)}
-    rows = [["Figure"] + [f"{band}, {side}" for band in TYPICAL_RF_RUNS for side in sides]]
+    rows = [["Figure"] + [f"{band}, {side}" for band in BANDS for side in sides]]
     for key, label, unit in POWER_TERMS:
         values = []
-        for band in TYPICAL_RF_RUNS:
+        for band in BANDS:
             for side, columns in sides.items():
                 if key not in columns[band]:
                     raise ResultsError(f"{key} not printed by the rf run at {band} on the {side}")
@@ -122,16 +206,145 @@ def comparison_rows(extracted, schematic):
     return rows
 
 
-def power_rows(folder):
-    columns = typical_rf_figures(folder)
-    rows = [["Term"] + list(columns)]
+def number(value):
+    """Four significant digits, trailing zeros kept; a whole number such as a trim code as it is."""
+    if value == int(value) and abs(value) < 1e4:
+        return f"{value:.0f}"
+    return f"{value:#.4g}"
+
+
+def spread(values):
+    return f"{number(min(values))} to {number(max(values))}"
+
+
+def power_rows(folder, corners):
+    """Each power term by band, at tt and from least to greatest over the corners."""
+    runs = bench_runs(folder, "rf")
+    columns = {band: {corner: band_run(runs, corner, band) for corner in corners} for band in BANDS}
+    rows = [["Term"] + [f"{band}, {heading}" for band in BANDS for heading in (TYPICAL, "corners")]]
     for key, label, unit in POWER_TERMS:
         values = []
         for band, figures in columns.items():
-            if key not in figures:
-                raise ResultsError(f"{key} not printed by the rf run at {band}")
-            values.append(f"{figures[key]:.4g}")
+            missing = [corner for corner in corners if key not in figures[corner]]
+            if missing:
+                raise ResultsError(f"{key} not printed by the rf run at {', '.join(missing)}, {band}")
+            values += [number(figures[TYPICAL][key]), spread([figures[corner][key] for corner in corners])]
         rows.append([f"{label} ({unit})"] + values)
+    return rows
+
+
+class Run:
+    """One sign-off run read against its configuration: values.csv first, else the command logs."""
+
+    def __init__(self, folder, config):
+        self.folder = pathlib.Path(folder)
+        self.config = config
+        self.corners = [corner["name"] for corner in config.get("corner", [])]
+        figures = {row["name"]: row["figure"] for row in config.get("spec", [])}
+        table = self.folder / "spec" / "values.csv"
+        if not table.is_file():
+            raise ResultsError(f"no values.csv in {table.parent}")
+        self.judged = collections.defaultdict(dict)
+        with open(table, newline="") as handle:
+            for line in csv.DictReader(handle):
+                if line["row"] not in figures:
+                    raise ResultsError(f"{table} has row {line['row']}, which the configuration lacks")
+                value = line["value"].strip()
+                self.judged[figures[line["row"]]][line["where"]] = float(value) if value else None
+        self.printed = {}
+
+    def values(self, figure, corner, conditions):
+        """The figure's values at the corner under the conditions, and how many runs were there."""
+        bench, name = figure.split(".", 1)
+        if bench not in self.printed:
+            self.printed[bench] = bench_runs(self.folder, bench)
+        found = {where: figures.get(name) for where, figures in self.printed[bench] if at(where, corner, conditions)}
+        found.update((where, value) for where, value in self.judged.get(figure, {}).items()
+                     if at(where, corner, conditions))
+        return [value for value in found.values() if value is not None and math.isfinite(value)], len(found)
+
+    def source(self, figure):
+        """extraction where the figure's bench holds a drawn cell, else schematic; model figures say so."""
+        bench = figure.split(".", 1)[0]
+        drawn = {cell["name"] for cell in self.config.get("cell", []) if "layout" in cell}
+        entries = [entry for entry in self.config.get("bench", []) if entry["name"] == bench]
+        if not entries:
+            raise ResultsError(f"no bench {bench} in the configuration")
+        cells = entries[0].get("cell")
+        if not cells:
+            raise ResultsError(f"bench {bench} names no cells")
+        netlist = "extraction" if drawn & set([cells] if isinstance(cells, str) else cells) else "schematic"
+        if figure in MODEL_ONLY:
+            return "model"
+        if figure in MODEL_AGAINST_CIRCUIT:
+            return f"model and {netlist}"
+        return netlist
+
+
+# figures of the Verilog-A model alone, and of the model against the transistors
+MODEL_ONLY = {"model.pce_model_pct", "model.pce_min_pct", "model.i_store_ua"}
+MODEL_AGAINST_CIRCUIT = {"model.pce_error_pp"}
+
+# parameter, figure, conditions, unit and the configuration whose run holds it
+CHARACTERISTICS = [
+    ("DC output, storage drift at VSTORE 0.9 V, 915 MHz", "rf.drift_mv", BANDS["915 MHz, VSTORE 0.9 V"], "mV",
+     "harvester"),
+    ("DC output, storage drift at VSTORE 0.7 V, 2.45 GHz", "rf.drift_mv", BANDS["2.45 GHz, VSTORE 0.7 V"], "mV",
+     "harvester"),
+    ("S11, 915 MHz", "rf.s11_db", BANDS["915 MHz, VSTORE 0.9 V"], "dB", "harvester"),
+    ("S11, 2.45 GHz", "rf.s11_db", BANDS["2.45 GHz, VSTORE 0.7 V"], "dB", "harvester"),
+    ("efficiency, 915 MHz", "rf.pce_pct", BANDS["915 MHz, VSTORE 0.9 V"], "%", "harvester"),
+    ("efficiency, 2.45 GHz", "rf.pce_pct", BANDS["2.45 GHz, VSTORE 0.7 V"], "%", "harvester"),
+    ("P_OUT,DC, 915 MHz", "rf.p_out_dc_uw", BANDS["915 MHz, VSTORE 0.9 V"], "uW", "harvester"),
+    ("P_OUT,DC, 2.45 GHz", "rf.p_out_dc_uw", BANDS["2.45 GHz, VSTORE 0.7 V"], "uW", "harvester"),
+    ("leakage, no RF, VSTORE held at 1.0 V, 70 C", "leak.leak_na", {}, "nA", "harvester"),
+    ("quiescent current from 1.2 V", "iq.iq_na", {}, "nA", "harvester"),
+    ("PGOOD rising threshold, 0 and 70 C, mismatch", "pg.vrise_v", {}, "V", "harvester"),
+    ("PGOOD falling threshold, 0 and 70 C, mismatch", "pg.vfall_v", {}, "V", "harvester"),
+    ("PGOOD hysteresis, 0 and 70 C, mismatch", "pg.hysteresis_mv", {}, "mV", "harvester"),
+    ("clamp setpoint, shunt sinking 10 uA, 0 and 70 C, mismatch", "clamp.vset_v", {}, "V", "harvester"),
+    ("shunt capacity, VSTORE held at 1.32 V", "shunt.ishunt_ua", {}, "uA", "clamp"),
+    ("clamp loop phase margin, 1 to 100 uF, 1 to 100 uA", "stab.pm_deg", {}, "deg", "harvester"),
+    ("start-up level, reference within 2 %", "startup.vready_v", {}, "V", "harvester"),
+    ("trim code", "trim.code", {}, "", "harvester"),
+    ("efficiency on transistors in the model bench, 915 MHz", "model.pce_transistor_pct", {}, "%", "harvester"),
+    ("efficiency of the model, 915 MHz", "model.pce_model_pct", {}, "%", "harvester"),
+    ("model error in efficiency, 915 MHz", "model.pce_error_pp", {}, "pp", "harvester"),
+    ("least model efficiency, -14 to -4 dBm, 915 MHz, VSTORE held at 1.0 V", "model.pce_min_pct", {}, "%",
+     "harvester"),
+    ("model current into VSTORE held at 0.9 V, 915 MHz", "model.i_store_ua", {}, "uA", "harvester"),
+]
+
+
+ELECTRICAL_NOTE = (
+    "The rf figures are at -10 dBm into 50 kohm. Where a corner has several runs (mismatch samples, "
+    "temperatures, reservoirs or loads), its cell gives the least and the greatest value and the number of runs. "
+    "The source is extraction where the figure's bench simulates the rectifier or the clamp from its extracted "
+    "layout, the other cells from their schematics, and schematic where every cell of the bench is a schematic. "
+    "A model figure is the Verilog-A model's alone, and the model error compares it with the transistors. "
+    "A row that the specification sets at tt alone reads not run at the other corners, as does a bench that "
+    "the run did not hold, and a corner whose runs printed no value reads not measured.")
+
+
+def characteristic(values, runs):
+    """One corner's cell: the value, or least to greatest with the run count where there are several."""
+    if not runs:
+        return "not run"
+    if not values:
+        return "not measured"
+    if runs == 1:
+        return number(values[0])
+    count = f"{runs} runs" if len(values) == runs else f"{len(values)} of {runs} runs"
+    return f"{spread(values)} ({count})"
+
+
+def characteristic_rows(runs, corners, parameters=CHARACTERISTICS):
+    """Each parameter at each corner, with its unit and its source; runs holds a Run by configuration."""
+    rows = [["Parameter"] + corners + ["Unit", "Source"]]
+    for label, figure, conditions, unit, config in parameters:
+        run = runs[config]
+        cells = [characteristic(*run.values(figure, corner, conditions)) for corner in corners]
+        rows.append([label] + cells + [unit, run.source(figure)])
     return rows
 
 
@@ -184,13 +397,18 @@ def loss_rows():
     return rows
 
 
-def replace(path, name, body, rst):
+def markers(path, name, rst):
     begin = f".. generated by python3 -m harvester.results: {name}" if rst else \
         f"<!-- generated by python3 -m harvester.results: {name} -->"
     end = f".. end of {name}" if rst else f"<!-- end of {name} -->"
     text = path.read_text()
-    if text.count(begin) != 1 or text.count(end) != 1:
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise ResultsError(f"{path} needs one pair of markers for {name}")
+    return begin, end, text
+
+
+def replace(path, name, body, rst):
+    begin, end, text = markers(path, name, rst)
     head, rest = text.split(begin)
     _, tail = rest.split(end)
     path.write_text(f"{head}{begin}\n\n{body}\n\n{end}{tail}")
@@ -210,22 +428,43 @@ def main(argv=None):
         if not (folder / "report.json").is_file() or not (folder / "spec" / "table.md").is_file():
             raise ResultsError(f"no finished sign-off run in {folder}")
         name = run_name(folder)
+        runs = {config: Run(folder.parent / config, configuration(CONFIGS / f"{config}.toml"))
+                for config in ("harvester", "clamp")}
+        corners = runs["harvester"].corners
+        if TYPICAL not in corners:
+            raise ResultsError(f"signoff/harvester.toml has no corner {TYPICAL}")
         results = named(markdown_rows((folder / "spec" / "table.md").read_text()))
-        power = power_rows(folder)
+        power = power_rows(folder, corners)
+        power_line = (f"From the rf runs at -10 dBm, 50 kohm, of {name}, at {TYPICAL} and from the least to the "
+                      f"greatest value over {', '.join(corners[:-1])} and {corners[-1]}.")
+        electrical = characteristic_rows(runs, corners)
+        electrical_line = (f"From {name}, and the shunt capacity from {run_name(folder.parent / 'clamp', 'clamp')} "
+                           "of the same `make check`.")
+        compare = comparison_rows(folder, folder.parent.parent / "schematic")
+        drawn = drawn_rows(folder.parent)
+        seconds = cpu_rows(folder)
         loss = loss_rows()
-        replace(README, "results", f"From {name}.\n\n" + markdown(results), rst=False)
-        replace(README, "power", f"From the rf runs at tt, -10 dBm, 50 kohm, of {name}.\n\n" + markdown(power), rst=False)
-        replace(README, "compare", f"Schematic: `make compare` after {name}; extraction: that run.\n\n"
-                + markdown(comparison_rows(folder, pathlib.Path("build/schematic"))), rst=False)
-        replace(README, "drawn", f"From `signoff run signoff/rectifier.toml` and `signoff/clamp.toml` of the same "
-                "`make check`.\n\n" + markdown(drawn_rows(folder.parent)), rst=False)
-        replace(README, "cpu", f"ngspice analysis seconds of {name}, one thread a run.\n\n" + markdown(cpu_rows(folder)),
-                rst=False)
-        replace(DATASHEET, "characteristics", f"From {name}.\n\n" + list_table(results), rst=True)
-        replace(DATASHEET, "power", f"From the rf runs at tt, -10 dBm, 50 kohm, of {name}.\n\n" + list_table(power),
-                rst=True)
-        replace(DATASHEET, "split", "From an .ac run of spice/application.spice terminated in the chip impedance of "
-                "harvester/chip_impedance.json.\n\n" + list_table(loss), rst=True)
+
+        blocks = [
+            (README, "results", f"From {name}.\n\n" + markdown(results), False),
+            (README, "power", f"{power_line}\n\n" + markdown(power), False),
+            (README, "compare", f"Schematic: `make compare` after {name}; extraction: that run.\n\n"
+             + markdown(compare), False),
+            (README, "drawn", "From `signoff run signoff/rectifier.toml` and `signoff/clamp.toml` of the same "
+             "`make check`.\n\n" + markdown(drawn), False),
+            (README, "cpu", f"ngspice analysis seconds of {name}, one thread a run.\n\n" + markdown(seconds), False),
+            (DATASHEET, "electrical", f"{electrical_line}\n\n{ELECTRICAL_NOTE}\n\n" + list_table(electrical), True),
+            (DATASHEET, "characteristics", f"From {name}.\n\n" + list_table(results), True),
+            (DATASHEET, "power", f"{power_line}\n\n" + list_table(power), True),
+            (DATASHEET, "split", "From an .ac run of spice/application.spice terminated in the chip impedance of "
+             "harvester/chip_impedance.json.\n\n" + list_table(loss), True),
+        ]
+
+        # every marker pair is checked before the first file is written, so a failure leaves both whole
+        for path, block, _, rst in blocks:
+            markers(path, block, rst)
+        for path, block, body, rst in blocks:
+            replace(path, block, body, rst)
     except (ResultsError, OSError, KeyError, ValueError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -459,7 +459,7 @@ def stage(cell, k, joints):
 
     via(cell, trunks["VSS"], SHEET - 0.1, "Metal3", "Metal5")
     joints["VSS", trunks["VSS"]].append(SHEET - 0.1)
-    for net in ("a", "b", "gna", "gnb", "gpa", "gpb"):
+    for net in ("a", "b", "gna", "gnb", "gpa", "gpb", "hna", "hnb", "hpa", "hpb"):
         label(cell, trunk_metal(n[net]), n[net], trunks[n[net]], joints[n[net], trunks[n[net]]][-1])
     return cap_p + GATE_CAP_P
 
