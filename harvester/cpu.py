@@ -9,11 +9,12 @@ PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 
 
 def collect(spec_folder):
-    """Sum of ngspice's analysis time over every log of every run, by bench."""
+    """Sum of ngspice's analysis time over every log of every run, by bench; a command bench such
+    as model keeps the logs of its own runs in folders of the run."""
     totals = collections.defaultdict(lambda: [0.0, 0])
     for bench in sorted(path for path in pathlib.Path(spec_folder).iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            seconds = [float(value) for log in run.glob("*.log")
+            seconds = [float(value) for log in run.rglob("*.log")
                        for value in PATTERN.findall(log.read_text(errors="replace"))]
             if seconds:
                 totals[bench.name][0] += sum(seconds)

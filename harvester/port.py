@@ -47,19 +47,26 @@ def read_params(path):
     return values
 
 
-def read_window(path):
-    """Columns of one wrdata file, by name."""
+def read_rows(path, error=None):
+    """Header and rows of numbers of one wrdata file; error is the exception class to raise."""
+    error = error or MeasurementError
     with open(path) as handle:
         header = handle.readline().split()
         rows = []
         for number, line in enumerate(handle, 2):
             fields = line.split()
             if len(fields) != len(header):
-                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+                raise error(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
-                raise MeasurementError(f"{path}:{number}: unparsed line {line.strip()!r}")
+                raise error(f"{path}:{number}: unparsed line {line.strip()!r}")
+    return header, rows
+
+
+def read_window(path):
+    """Columns of one wrdata file, by name."""
+    header, rows = read_rows(path)
     missing = [name for name in COLUMNS if name not in header]
     if missing:
         raise MeasurementError(f"{path}: missing columns {', '.join(missing)}")

@@ -79,17 +79,7 @@ def devices(path, cell="rectifier"):
 
 def waveforms(path):
     """Node voltages of a wrdata file whose columns are time and v_NET, by lower-case net name."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, 2):
-            fields = line.split()
-            if len(fields) != len(header):
-                raise RatingError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise RatingError(f"{path}:{number}: unparsed line {line.strip()!r}")
+    header, rows = port.read_rows(path, RatingError)
     if len(header) < 2 or header[0] != "time" or not all(name.startswith("v_") for name in header[1:]):
         raise RatingError(f"{path}: header {' '.join(header)!r} is not time and v_NET columns")
     names = ["time"] + [name[2:].lower() for name in header[1:]]

@@ -282,8 +282,13 @@ class Run:
 
 
 # figures of the Verilog-A model alone, and of the model against the transistors
-MODEL_ONLY = {"model.pce_model_pct", "model.pce_min_pct", "model.i_store_ua"}
-MODEL_AGAINST_CIRCUIT = {"model.pce_error_pp"}
+MODEL_ONLY = {"model.pce_model_pct", "model.pce_min_pct", "model.i_store_ua", "model.t_charge_915_ms",
+              "model.t_charge_2450_ms", "model.pce_min_dbm"} | {
+    f"model.{name}_{band}" for name in ("voc", "voc_exp", "ro", "ro_exp") for band in ("915", "2450")}
+MODEL_AGAINST_CIRCUIT = {"model.pce_error_pp", "model.residual_max_pp"}
+
+# the clamp_6dbm row's run, in which the rectifier sees its largest swing
+OVERDRIVE = {"freq": 915e6, "pin_dbm": -6, "rload": 50e3, "vstore": 1.32}
 
 # parameter, figure, conditions, unit and the configuration whose run holds it
 CHARACTERISTICS = [
@@ -307,12 +312,35 @@ CHARACTERISTICS = [
     ("clamp loop phase margin, 1 to 100 uF, 1 to 100 uA", "stab.pm_deg", {}, "deg", "harvester"),
     ("start-up level, reference within 2 %", "startup.vready_v", {}, "V", "harvester"),
     ("trim code", "trim.code", {}, "", "harvester"),
+    ("largest gate-source voltage of a rectifier device, -6 dBm, VSTORE 1.32 V", "rf.vgs_max_v", OVERDRIVE, "V",
+     "harvester"),
+    ("largest gate-drain voltage of a rectifier device, -6 dBm, VSTORE 1.32 V", "rf.vgd_max_v", OVERDRIVE, "V",
+     "harvester"),
+    ("largest drain-source voltage of a rectifier device, -6 dBm, VSTORE 1.32 V", "rf.vds_max_v", OVERDRIVE, "V",
+     "harvester"),
     ("efficiency on transistors in the model bench, 915 MHz", "model.pce_transistor_pct", {}, "%", "harvester"),
     ("efficiency of the model, 915 MHz", "model.pce_model_pct", {}, "%", "harvester"),
     ("model error in efficiency, 915 MHz", "model.pce_error_pp", {}, "pp", "harvester"),
     ("least model efficiency, -14 to -4 dBm, 915 MHz, VSTORE held at 1.0 V", "model.pce_min_pct", {}, "%",
      "harvester"),
     ("model current into VSTORE held at 0.9 V, 915 MHz", "model.i_store_ua", {}, "uA", "harvester"),
+]
+
+
+# the fitted model at each corner
+MODEL_PARAMETERS = [
+    (f"{label}, {band_label}", f"model.{name}_{band}", {}, unit, "harvester")
+    for band, band_label in (("915", "915 MHz"), ("2450", "2.45 GHz"))
+    for name, label, unit in (("voc", "V_oc at -10 dBm", "V"), ("voc_exp", "exponent of V_oc", ""),
+                              ("ro", "R_o at -10 dBm", "ohm"), ("ro_exp", "exponent of R_o", ""))
+] + [
+    ("reverse current at rest, VSTORE 1.0 V (leak deck, rectifier pin)", "model.i_rev_na", {}, "nA", "harvester"),
+    ("largest fit residual in efficiency", "model.residual_max_pp", {}, "pp", "harvester"),
+    ("power of the least efficiency, -14 to -4 dBm", "model.pce_min_dbm", {}, "dBm", "harvester"),
+    ("time to charge 1 uF from 0 V to 1.00 V, -10 dBm, 915 MHz, no load", "model.t_charge_915_ms", {}, "ms",
+     "harvester"),
+    ("time to charge 1 uF from 0 V to 1.00 V, -10 dBm, 2.45 GHz, no load", "model.t_charge_2450_ms", {}, "ms",
+     "harvester"),
 ]
 
 
@@ -438,6 +466,7 @@ def main(argv=None):
         power_line = (f"From the rf runs at -10 dBm, 50 kohm, of {name}, at {TYPICAL} and from the least to the "
                       f"greatest value over {', '.join(corners[:-1])} and {corners[-1]}.")
         electrical = characteristic_rows(runs, corners)
+        fitted = characteristic_rows(runs, corners, MODEL_PARAMETERS)
         electrical_line = (f"From {name}, and the shunt capacity from {run_name(folder.parent / 'clamp', 'clamp')} "
                            "of the same `make check`.")
         compare = comparison_rows(folder, folder.parent.parent / "schematic")
@@ -455,6 +484,7 @@ def main(argv=None):
             (README, "cpu", f"ngspice analysis seconds of {name}, one thread a run.\n\n" + markdown(seconds), False),
             (DATASHEET, "electrical", f"{electrical_line}\n\n{ELECTRICAL_NOTE}\n\n" + list_table(electrical), True),
             (DATASHEET, "characteristics", f"From {name}.\n\n" + list_table(results), True),
+            (DATASHEET, "model", f"From the model bench of {name}.\n\n" + list_table(fitted), True),
             (DATASHEET, "power", f"{power_line}\n\n" + list_table(power), True),
             (DATASHEET, "split", "From an .ac run of spice/application.spice terminated in the chip impedance of "
              "harvester/chip_impedance.json.\n\n" + list_table(loss), True),

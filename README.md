@@ -1,6 +1,6 @@
 # Dual-band RF energy-harvesting front end in IHP SG13G2
 
-This IP converts RF power at 915 MHz or 2.45 GHz, taken from a 50 ohm antenna port, into charge on a storage node (VSTORE) that powers a battery-less sensor microcontroller. An off-chip transformer balun (coupling 0.8) and a dual-band two-section LC match, both with inductors of Q 10, drive a four-stage cross-coupled differential-drive (CCDD) rectifier on the chip. Each rectifier switch takes its gate offset from the RF swing itself (threshold self-compensation), and bleed stacks discharge it when the RF stops; with no RF the rectifier and the clamp shunt leak a few tens of nanoamperes at 70 C (leakage_70c). A shunt clamp holds VSTORE at 1.2 V, a hysteretic comparator flags power good, and a self-biased MOS-only reference with three trim pins sets both thresholds through one rhigh divider. The rectifier and the clamp are drawn in KLayout, and every figure of the specification is simulated on their extracted netlists.
+This IP converts RF power at 915 MHz or 2.45 GHz, taken from a 50 ohm antenna port, into charge on a storage node (VSTORE) that powers a battery-less sensor microcontroller. An off-chip transformer balun (coupling 0.8) and a dual-band two-section LC match, both with inductors of Q 10, drive a four-stage cross-coupled differential-drive (CCDD) rectifier on the chip. Each rectifier switch takes its gate offset from the RF swing itself (threshold self-compensation), and bleed stacks discharge it when the RF stops; with no RF the rectifier and the clamp shunt leak a few tens of nanoamperes at 70 C (leakage_70c). A shunt clamp holds VSTORE at 1.2 V, a hysteretic comparator flags power good, and a self-biased MOS-only reference with three trim pins sets both thresholds through one rhigh divider. The rectifier and the clamp are drawn in KLayout, and every figure of the specification is simulated on their extracted netlists. A Verilog-A model of the network, pads and rectifier, fitted at every corner to held runs on the extracted rectifier, carries the long power sweeps. The IP has no digital logic (the trim pins are strapped on the board and the detector is a continuous-time comparator), so no logic bench, reset test or OpenROAD flow applies.
 
 ```
  antenna 50R -> [balun k=0.8] -> [differential two-section match] =RFP/RFN=> [rectifier] --> VSTORE --+--> microcontroller
@@ -109,7 +109,7 @@ The datasheet (`doc/datasheet.rst`) gives the pins, the application network and 
 
 ## Setting up
 
-The project needs ngspice 45, xschem, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command installed on the design machines (`signoff help`). `signoff` is not part of this repository: it runs DRC, LVS and the extraction of the drawn cells and the benches at every corner, and judges each figure against the locked limits in `signoff/*.limits.toml`. Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) come from `requirements.txt`.
+The project needs ngspice 45, xschem, KLayout, Magic, Netgen and OpenVAF (which compiles the model for ngspice's OSDI), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command installed on the design machines (`signoff help`). `signoff` is not part of this repository: it runs DRC, LVS and the extraction of the drawn cells and the benches at every corner, and judges each figure against the locked limits in `signoff/*.limits.toml`. Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) come from `requirements.txt`.
 
 On a fresh machine, the whole chain at the typical corner (netlists from the schematics, the layouts, then the rf bench at 915 MHz and 2.45 GHz) runs with
 
@@ -124,11 +124,14 @@ and the tests, the project's test command that `.ci/run` calls, run with
 | Target | Does |
 |---|---|
 | `make bench-NAME CORNER=tt` | one bench at one corner |
+| `make typical` | the rf bench's rows at tt on the extraction |
 | `make layout` | the drawn rectifier and clamp (build/layout/*.gds) and their plots |
 | `make trim` | the trim search at each corner, written to `harvester/trim_table.json` |
 | `make synthesis` | the chip impedance from held rf runs at tt and the balun and match synthesized for it, repeated until the impedance settles; writes `harvester/chip_impedance.json` and `spice/application.spice` |
 | `make split` | the network's loss split from an .ac run |
 | `make compare` | the rf runs at tt on the schematics, against the last sign-off run |
+| `make model` | the Verilog-A model compiled by OpenVAF into `build/model/rectifier_model.osdi`, which `[spice] osdi` loads in every run |
+| `make pdr-sweep` | the model bench at every corner, then the fitted model from -20 to 0 dBm at both bands into VSTORE held at 0.9, 1.0 and 1.2 V, recorded in `doc/pdr_sweep.csv`, `doc/pdr_sweep.rst` and `doc/plots/pdr_sweep.png` with failed points marked; also the held runs at -10 dBm for the I(V) plot |
 
 The trim table and the application network are design constants derived by simulation and committed with their generators. CI shows that both are current: the trim bench holds the table's code less the one its search finds at zero (row trim_table), the rf runs at tt hold the chip impedance within 1 % of the one the network was synthesized for (rows network_915 and network_2450), and a test synthesizes the network again from that impedance and compares it with `spice/application.spice`.
 
@@ -139,11 +142,12 @@ The trim table and the application network are design constants derived by simul
 | `xschem/` | leaf cells as xschem schematics with their symbols: rectifier, reference, divider, detector, clamp |
 | `spice/` | hand-written levels above them: `harvester` (top level, joins VSHUNT to VSTORE, RF pad estimate) and `application` (off-chip balun and match, written by the synthesis) |
 | `layout/` | `core.py`, the KLayout script that draws the rectifier and the clamp from the kit's PCells |
+| `model/` | `rectifier_model.va`, the Verilog-A model of the application network, pads and rectifier as a current into VSTORE |
 | `benches/` | ngspice decks, one a bench; the command benches (`python3 -m harvester.bench NAME`) add the trim code of the corner's process, the run's conditions and, for rf and stab, the settled state of the same run |
-| `harvester/` | Python: port measurement (`port`), network synthesis and loss split (`network`, `split`), trim search and table (`trim`), command benches (`bench`), results, CPU and plot helpers |
+| `harvester/` | Python: port measurement (`port`), device voltage ratings (`ratings`), network synthesis and loss split (`network`, `split`), S11 sweep (`sweep_s11`), trim search and table (`trim`), model fit and model bench (`fit`, `model`), pdr sweep record (`pdr`), command benches (`bench`), results, CPU and plot helpers |
 | `signoff/` | the configurations (`harvester`, and `rectifier` and `clamp` for the drawn cells), the locked limits copies, `pending` |
 | `tests/` | pytest tests, `cases/` (synthetic runs, with their generator), `faults/` (planted bugs) |
-| `doc/` | datasheet, design review, crossings, failure notes, plots; `crossings.toml` holds the crossing corners for `signoff sim` |
+| `doc/` | datasheet, design review, crossings, failure notes, `attempts/` (the records of pending rows), the pdr sweep, plots; `crossings.toml` holds the crossing corners for `signoff sim` |
 
 ## CPU time
 
