@@ -141,7 +141,11 @@ that covers it. A finding whose test has not run yet says so.
        commit e214a39, with the same results). The analysis seconds follow the machine's
        load: in a third clean-clone run, of commit c6ce2e2, the rf run at tt, 915 MHz,
        took 113.6 s and the 2.45 GHz runs 184 to 201 s, with the same results. The 2.45 GHz runs, 127 to 131 s, stand
-       over the plan's 120 s in the pending list.
+       over the plan's 120 s in the pending list. With the model bench and its fault, the
+       clean-clone run of commit 940f3dd took 17 min 37 s of wall time (91.5
+       core-minutes of analysis, the model bench 37.9 of them against the plan's 24,
+       which stands in the pending list), with rf at tt 100.4 s (915 MHz) and 149.7 s
+       (2.45 GHz).
    * - DR11
      - LVS of the rectifier: a coupling capacitor split into two common-centroid units
        is matched as two parallel MIMs whose perimeters add; a MIM netlisted with its
@@ -168,8 +172,23 @@ that covers it. A finding whose test has not run yet says so.
      - serious
      - The circuit fault in a drawn cell patches the schematic and the layout script
        alike, or sits in a part that stays schematic and that the model stands for.
-     - The fault's run with LVS matching and the model's current under 18 uA. Not run:
-       the model is not built (pending list).
+     - The fault's run with LVS matching and the model's current under 18 uA. Has run:
+       the planted fault gate_cap_p_typo writes the side of the PMOS gate-bias
+       capacitors as 1.25 um for 7.25 um in the layout script and the schematic alike.
+       On a copy of commit 940f3dd with the patch applied, LVS of the rectifier matches
+       (``signoff run signoff/rectifier.toml --only lvs,drc``), and DRC reports TM1.a
+       at the eight shrunken capacitors' plate tabs, so the slip is caught by the
+       rectifier's own DRC as well. In ``signoff run signoff/harvester.toml --only
+       faults`` (commit e718eeb) the model fitted to the slipped rectifier gives 10.78 uA
+       at 0.9 V, -10 dBm, 915 MHz against 23.10 uA without it, and the row
+       model_current fails. Milder slips were tried first with the held bench on the
+       extraction at tt (23.04 uA without a slip): stage 4's NMOS gate caps at stage
+       1's size gave 17.75 uA and all NMOS gate caps at stage 1's size 17.81 uA (both
+       DRC clean), the PMOS gate caps at a tenth of their area 17.79 uA, stage 4's
+       switches at one finger pair 21.92 uA, stage 4's drive devices at a fifth of
+       their width 23.23 uA, and the PMOS bias devices ten times wider 22.83 uA. None
+       lies far enough under 18 uA for a planted case, so the plan's example slip is
+       not the one planted.
    * - DR14
      - c_in and S11 on the extraction: the coupling MIMs' bottom plates and a close RF
        pair add about 26 fF, and the match stays tuned to the schematic.
@@ -196,5 +215,7 @@ that covers it. A finding whose test has not run yet says so.
      - moderate
      - The model bench compares the model with its own whole-chain rf run at -10 dBm,
        915 MHz, 0.9 V, efficiency defined as in pce_915.
-     - pce_error_pp at every corner with both efficiencies printed. Not run: the model
-       is not built (pending list).
+     - pce_error_pp at every corner with both efficiencies printed. Has run in the clean-clone
+       run of commit 940f3dd named in the README: 0.94 pp at tt (model 20.80 %, transistors
+       19.86 %), 0.58 pp at slow_cold (19.51 %, 18.93 %) and 0.06 pp at fast_hot
+       (18.42 %, 18.36 %), against 3 pp.
