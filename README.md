@@ -173,7 +173,7 @@ ngspice analysis seconds of `signoff run signoff/harvester.toml` (signoff 1.6c, 
 
 <!-- end of cpu -->
 
-Of the rf runs in that table, the two at tt, -10 dBm took 100.4 s (915 MHz, 483 cycles) and 149.7 s (2.45 GHz, 790 cycles), eight runs sharing the machine; the runs at 2.45 GHz stand over the plan's 120 s in the pending list. The model bench took 758 s of ngspice analysis a corner (37.9 core-minutes for the three, against the plan's 24): twelve held fit runs of 584 to 590 s together, the whole chain's rf run of 157 to 163 s, and under 5 s for the rest run, the model's chain run, the model points and the charge runs. The whole `.ci/run` of commit 940f3dd on a clean clone with an empty HOME, `make check` included, took 17 min 37 s of wall time on 8 cores; in it the harvester's rows took 688 s and its two planted faults 142 s.
+Of the rf runs in that table, the two at tt, -10 dBm took 100.4 s (915 MHz, 483 cycles) and 149.7 s (2.45 GHz, 790 cycles), eight runs sharing the machine; the runs at 2.45 GHz stand over the plan's 120 s in the pending list. The model bench took 758 s of ngspice analysis a corner (37.9 core-minutes for the three, against the plan's 24): twelve held fit runs of 584 to 590 s together, the whole chain's rf run of 157 to 163 s, and under 5 s for the rest run, the model's chain run, the model points and the charge runs. The whole `.ci/run` of commit 940f3dd on a clean clone with an empty HOME, `make check` included, took 17 min 37 s of wall time on 8 cores; in it the harvester's rows took 688 s and its two planted faults 142 s. A second clean-clone run, of commit 0beba2a (documents and the pending list only changed), took 21 min 35 s with 115.4 core-minutes of analysis on a busier machine and gave the same figures.
 
 `make typical` (the rf bench's four runs at tt on the extraction) took 3 min 27 s of wall time while a faults run shared the machine, and `make pdr-sweep` (the model bench at the three corners, then the ten held runs for the I(V) plot) took 4 min 13 s (28.5 CPU-minutes), each on 8 cores.
 
