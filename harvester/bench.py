@@ -93,8 +93,7 @@ def model_bench(folder, header, netlist, code):
         return port.figures(sub)
 
     def rest_current(sub):
-        temp = os.environ.get("SIGNOFF_TEMP", "27")
-        figures = started(sub, "leak", header, netlist, {"code": code, "temp": temp})
+        figures = started(sub, "leak", header, netlist, {"code": code, "temp": os.environ["SIGNOFF_TEMP"]})
         return spice.require(figures, "irect", log=f"in {sub}")[0]
 
     return model.bench(folder, header, netlist, code, os.environ.get("SIGNOFF_CORNER", ""), whole_chain, rest_current)

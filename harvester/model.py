@@ -5,8 +5,8 @@ At the corner it runs, four at a time, a held run (benches/held.sp) for each ban
 level, the rest run of the leak deck for the reverse current, and the whole chain with the rf
 deck at the comparison point. It fits model/rectifier_model.va to the held points, then runs the
 model in the rectifier's place with the rf deck's held phase and free run (benches/rf_model.sp),
-and the model alone at held storage levels for pce_min_pct, the storage current and the sweep
-that `make pdr-sweep` records (pdr.csv in the run folder).
+and the model alone in one run at held storage levels: the sweep that `make pdr-sweep` records
+(pdr.csv in the run folder), which holds the points of pce_min_pct and the storage current.
 """
 
 import concurrent.futures
@@ -74,13 +74,10 @@ def efficiency(current, pin_dbm, vstore):
 
 
 def sweep(folder, coefficients, corner):
-    """The pdr sweep of the fitted model, written to pdr.csv; a point without a value is written
-    as failed."""
+    """The model alone from -20 to 0 dBm at both bands and every sweep level, in one run, written to
+    pdr.csv with a point that has no value written as failed; returns the currents by condition."""
     conditions = [(freq, pin_dbm, level) for freq in fit.BANDS for level in SWEEP_LEVELS for pin_dbm in SWEEP_POWERS]
-    try:
-        currents = points(folder, coefficients, "pdr", conditions)
-    except spice.SimulationError:
-        currents = [None] * len(conditions)
+    currents = points(folder, coefficients, "pdr", conditions)
     with open(pathlib.Path(folder) / "pdr.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "freq", "pin_dbm", "vstore", "i_store_ua", "pce_pct", "status"])
@@ -90,7 +87,14 @@ def sweep(folder, coefficients, corner):
             else:
                 writer.writerow([corner, freq, pin_dbm, level, f"{1e6 * current:.6g}",
                                  f"{efficiency(current, pin_dbm, level):.6g}", "ok"])
-    return sum(current is None for current in currents)
+    return dict(zip(conditions, currents))
+
+
+def held_current(swept, freq, pin_dbm, vstore):
+    current = swept.get((freq, pin_dbm, vstore))
+    if current is None:
+        raise spice.SimulationError(f"the sweep has no model current at {freq:g} Hz, {pin_dbm} dBm, {vstore} V")
+    return current
 
 
 def bench(folder, header, netlist, code, corner, whole_chain, rest_current):
@@ -110,7 +114,7 @@ def bench(folder, header, netlist, code, corner, whole_chain, rest_current):
         i_rev = rest.result()
         transistor = chain.result()
 
-    coefficients, residuals = fit.fit(held_points, max(i_rev, 0.0))
+    coefficients, residuals = fit.fit(held_points, i_rev)
     for name, value in sorted(coefficients.items()):
         print(f"{name} = {value:.6g}")
     for band, pin_dbm, level, error in residuals:
@@ -131,35 +135,26 @@ def bench(folder, header, netlist, code, corner, whole_chain, rest_current):
     print(f"pce_transistor_pct = {transistor['pce_pct']:.6g}")
     print(f"pce_model_pct = {pce_model:.6g}")
     print(f"drift_transistor_mv = {transistor['drift_mv']:.6g}")
-    print(f"drift_model_mv = {figures.get('drift_model_mv', float('nan')):.6g}")
+    print(f"drift_model_mv = {spice.require(figures, 'drift_model_mv', log=f'in {model_folder}')[0]:.6g}")
     print(f"pce_diff_pp = {pce_model - transistor['pce_pct']:.4g}")
     print(f"pce_error_pp = {abs(pce_model - transistor['pce_pct']):.4g}")
 
-    # the model alone at held levels
-    held_conditions = [(COMPARE["freq"], pin_dbm, PDR_LEVEL) for pin_dbm in PDR_POWERS]
-    held_conditions.append((COMPARE["freq"], COMPARE["pin_dbm"], COMPARE["vstore"]))
-    currents = points(model_folder, coefficients, "points", held_conditions)
-    if any(current is None for current in currents):
-        raise spice.SimulationError(f"the model gave no current at a held level, see {model_folder}")
-    pdr = [(condition[1], efficiency(current, condition[1], condition[2]))
-           for condition, current in zip(held_conditions[:-1], currents[:-1])]
+    # the model alone at held levels: the sweep holds every point of pce_min_pct and i_store_ua
+    swept = sweep(model_folder, coefficients, corner)
+    print(f"pdr_failed_points = {sum(current is None for current in swept.values())}")
+    pdr = [(pin_dbm, efficiency(held_current(swept, COMPARE["freq"], pin_dbm, PDR_LEVEL), pin_dbm, PDR_LEVEL))
+           for pin_dbm in PDR_POWERS]
     at, pce_min = fit.worst(pdr, key=lambda item: item[1])
     print(f"pce_min_pct = {pce_min:.4g}")
     print(f"pce_min_dbm = {at:g}")
-    print(f"i_store_ua = {1e6 * currents[-1]:.6g}")
+    print(f"i_store_ua = {1e6 * held_current(swept, COMPARE['freq'], COMPARE['pin_dbm'], COMPARE['vstore']):.6g}")
+
     # the model alone charging 1 uF from 0 V to the trimmed rising threshold, no load
-    def charge(freq):
+    for freq in fit.BANDS:
         sub = model_folder / f"charge_{fit.band_of(freq)}"
         sub.mkdir(exist_ok=True)
         figures = spice.run(sub, "charge", spice.deck("charge", header, str(cells),
                                                       {"freq": freq, "vtarget": trim.TARGET_RISE}))
-        return spice.require(figures, "t_charge_ms", log=f"in {sub}")[0]
-
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        charges = dict(zip(fit.BANDS, pool.map(charge, fit.BANDS)))
-    for freq, time in charges.items():
+        (time,) = spice.require(figures, "t_charge_ms", log=f"in {sub}")
         print(f"t_charge_{fit.band_of(freq)}_ms = {time:.4g}")
-
-    failed = sweep(model_folder, coefficients, corner)
-    print(f"pdr_failed_points = {failed}")
     return 0
