@@ -9,6 +9,8 @@ CELLS = rectifier reference divider detector clamp
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 BENCHES = rf leak pg clamp iq stab startup trim model
 MODEL = build/model/rectifier_model.osdi
+DRAWN = rectifier clamp
+LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 
 LAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -32,17 +34,20 @@ $(MODEL): model/rectifier_model.va
 	openvaf $< -o $@
 
 # the drawn core: build/layout/*.gds and the committed doc/plots/layout_*.png
-layout:
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.py
+	@mkdir -p build/layout
 	$(LAYOUT_ENV) klayout -zz -r layout/core.py
 
-$(BENCHES:%=bench-%): bench-%: netlists model
+$(BENCHES:%=bench-%): bench-%: netlists layout model
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 tests:
 	$(PYTHON) -m pytest -q tests
 
 # the whole chain from the antenna port at the typical corner
-typical: netlists
+typical: netlists layout model
 	signoff sim $(CONFIG) rf --corner tt
 
 # CI: netlists, layout, tests, then every configuration whole, then the rf runs at tt on the
@@ -54,7 +59,7 @@ check: netlists layout model tests
 
 # each RF figure at tt on the schematic against the extraction of the last sign-off run; a row
 # that the schematic misses is no failure here, a figure that it does not print is
-compare: netlists
+compare: netlists layout model
 	-signoff sim $(CONFIG) rf --corner tt --schematic --out build/schematic >build/schematic.log 2>&1
 	$(PYTHON) -m harvester.results compare build/signoff/harvester build/schematic
 
