@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {TRISE compared below the threshold, TFALL above it; a schmitt trigger after the second stage switches the tap and the logic on one edge} -600 -480 0 0 0.3 0.3 {}
-T {PGOOD is gated by READY, so it stays low until the reference is valid} -600 -450 0 0 0.3 0.3 {}
+T {PGOOD is gated by READY, and the second stage reads below while READY is low, so PGOOD stays low until the reference is valid} -600 -450 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -380 0 0 {name=p1 lab=VSTORE}
 C {devices/iopin.sym} -600 -350 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -600 -320 0 0 {name=p3 lab=VREF}
@@ -379,3 +379,21 @@ C {sg13g2_pr/cap_cpara.sym} 1400 100 0 0 {name=Cwpgood model=cparasitic C=20f sp
 C {devices/lab_pin.sym} 1400 70 0 1 {name=l79 lab=PGOOD}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l80 lab=VSS}
 T {output routing to the pad} 1420 90 0 0 0.2 0.2 {}
+T {default state} 700 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 700 0 0 {name=Mbelowhold
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 670 0 1 {name=l301 lab=VSTORE}
+C {devices/lab_pin.sym} 780 730 0 1 {name=l302 lab=below}
+C {devices/lab_pin.sym} 740 700 0 0 {name=l303 lab=READY}
+C {devices/lab_pin.sym} 780 700 0 1 {name=l304 lab=VSTORE}
+T {reads below while READY is low, so the schmitt, the tap and PGOOD start low} 700 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=Cwabove model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 670 0 1 {name=l305 lab=above}
+C {devices/lab_pin.sym} 1000 730 0 1 {name=l306 lab=VSS}
+T {schmitt output routing to the tap switch and logic} 1020 690 0 0 0.2 0.2 {}

@@ -7,6 +7,7 @@ E {}
 T {self-biased mos reference: vref = vgs(mn1) + vsg(mpl) - vsg(mpx), process moves of the three cancel} -1200 -560 0 0 0.3 0.3 {}
 T {mr is gated by vref, so the core current adds a ptat term that flattens vref over temperature} -1200 -530 0 0 0.3 0.3 {}
 T {trim: each high pin adds b current through its units, so vref rises with the code} -1200 -500 0 0 0.3 0.3 {}
+T {ready: start-up released, vstore above a replica of the vref branch's headroom, vref above its share of the core current, then a delay of about 1 pF charged by a quarter of the core current} -1200 -470 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -1200 -430 0 0 {name=p1 lab=VSTORE}
 C {devices/iopin.sym} -1200 -400 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -1200 -370 0 0 {name=p3 lab=TRIM2}
@@ -227,33 +228,59 @@ C {devices/lab_pin.sym} 380 450 0 0 {name=l63 lab=PBIAS}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l64 lab=VSTORE}
 T {four units} 340 495 0 0 0.2 0.2 {}
 T {start-up} -1200 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 710 0 0 {name=MKUP
-l=0.13u
-w=2u
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 710 0 0 {name=MKUP[29:0]
+l=10u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1080 680 0 1 {name=l65 lab=VSTORE}
-C {devices/lab_pin.sym} -1080 740 0 1 {name=l66 lab=kick}
-C {devices/lab_pin.sym} -1120 710 0 0 {name=l67 lab=VSTORE}
-C {devices/lab_pin.sym} -1080 710 0 1 {name=l68 lab=VSTORE}
-T {off-state leakage pulls kick up while vref is low} -1160 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 710 0 0 {name=MKDN
+C {devices/lab_pin.sym} -1080 680 0 1 {name=l201 lab=ku[28:0],VSTORE}
+C {devices/lab_pin.sym} -1080 740 0 1 {name=l202 lab=kick,ku[28:0]}
+C {devices/lab_pin.sym} -1120 710 0 0 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} -1080 710 0 1 {name=l204 lab=VSTORE}
+T {300u of gate-grounded channel: a real pull-up from 0.5 V at ss 0 C, 20 nA at 1.2 V} -1160 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 710 0 0 {name=MKCAP
+l=6u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -780 680 0 1 {name=l205 lab=VSTORE}
+C {devices/lab_pin.sym} -780 740 0 1 {name=l206 lab=VSTORE}
+C {devices/lab_pin.sym} -820 710 0 0 {name=l207 lab=kick}
+C {devices/lab_pin.sym} -780 710 0 1 {name=l208 lab=VSTORE}
+T {couples kick to VSTORE, so a fast ramp keeps the start-up on} -860 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 710 0 0 {name=MKDN
 l=0.13u
-w=0.15u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -780 680 0 1 {name=l69 lab=kick}
-C {devices/lab_pin.sym} -780 740 0 1 {name=l70 lab=VSS}
-C {devices/lab_pin.sym} -820 710 0 0 {name=l71 lab=VREF}
-C {devices/lab_pin.sym} -780 710 0 1 {name=l72 lab=VSS}
-T {short channel, high vth: pulls kick down once vref is up} -860 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 710 0 0 {name=MRUNP
+C {devices/lab_pin.sym} -480 680 0 1 {name=l209 lab=kick}
+C {devices/lab_pin.sym} -480 740 0 1 {name=l210 lab=kc}
+C {devices/lab_pin.sym} -520 710 0 0 {name=l211 lab=VREF}
+C {devices/lab_pin.sym} -480 710 0 1 {name=l212 lab=VSS}
+T {release needs vref up} -560 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 710 0 0 {name=MKC
+l=3.75u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 680 0 1 {name=l213 lab=kc}
+C {devices/lab_pin.sym} -180 740 0 1 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} -220 710 0 0 {name=l215 lab=core}
+C {devices/lab_pin.sym} -180 710 0 1 {name=l216 lab=VSS}
+T {and about 4x mn1's current, above mkup's at every level} -260 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 710 0 0 {name=MRUNP
 l=0.13u
 w=0.3u
 ng=1
@@ -261,12 +288,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -480 680 0 1 {name=l73 lab=VSTORE}
-C {devices/lab_pin.sym} -480 740 0 1 {name=l74 lab=run}
-C {devices/lab_pin.sym} -520 710 0 0 {name=l75 lab=kick}
-C {devices/lab_pin.sym} -480 710 0 1 {name=l76 lab=VSTORE}
-T {run = not kick} -560 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 710 0 0 {name=MRUNN
+C {devices/lab_pin.sym} 120 680 0 1 {name=l217 lab=VSTORE}
+C {devices/lab_pin.sym} 120 740 0 1 {name=l218 lab=run}
+C {devices/lab_pin.sym} 80 710 0 0 {name=l219 lab=kick}
+C {devices/lab_pin.sym} 120 710 0 1 {name=l220 lab=VSTORE}
+T {run = not kick} 40 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 710 0 0 {name=MRUNN
 l=0.13u
 w=0.15u
 ng=1
@@ -274,12 +301,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 680 0 1 {name=l77 lab=run}
-C {devices/lab_pin.sym} -180 740 0 1 {name=l78 lab=VSS}
-C {devices/lab_pin.sym} -220 710 0 0 {name=l79 lab=kick}
-C {devices/lab_pin.sym} -180 710 0 1 {name=l80 lab=VSS}
-T {minimum size} -260 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 710 0 0 {name=MHOLD
+C {devices/lab_pin.sym} 420 680 0 1 {name=l221 lab=run}
+C {devices/lab_pin.sym} 420 740 0 1 {name=l222 lab=VSS}
+C {devices/lab_pin.sym} 380 710 0 0 {name=l223 lab=kick}
+C {devices/lab_pin.sym} 420 710 0 1 {name=l224 lab=VSS}
+T {minimum size} 340 755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 860 0 0 {name=MHOLD
 l=4u
 w=0.15u
 ng=1
@@ -287,12 +314,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 680 0 1 {name=l81 lab=VSTORE}
-C {devices/lab_pin.sym} 120 740 0 1 {name=l82 lab=PBIAS}
-C {devices/lab_pin.sym} 80 710 0 0 {name=l83 lab=run}
-C {devices/lab_pin.sym} 120 710 0 1 {name=l84 lab=VSTORE}
-T {holds pbias high until the start-up fires, weaker than mstart} 40 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 710 0 0 {name=Mstart[1:0]
+C {devices/lab_pin.sym} -1080 830 0 1 {name=l225 lab=VSTORE}
+C {devices/lab_pin.sym} -1080 890 0 1 {name=l226 lab=PBIAS}
+C {devices/lab_pin.sym} -1120 860 0 0 {name=l227 lab=run}
+C {devices/lab_pin.sym} -1080 860 0 1 {name=l228 lab=VSTORE}
+T {holds pbias high until the start-up fires, weaker than mstart} -1160 905 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 860 0 0 {name=Mstart[1:0]
 l=0.13u
 w=1u
 ng=1
@@ -300,13 +327,66 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 680 0 1 {name=l85 lab=PBIAS,st}
-C {devices/lab_pin.sym} 420 740 0 1 {name=l86 lab=st,VSS}
-C {devices/lab_pin.sym} 380 710 0 0 {name=l87 lab=kick}
-C {devices/lab_pin.sym} 420 710 0 1 {name=l88 lab=VSS}
-T {start-up: pulls pbias down while kick is high, two in series against leakage at ff 70 C} 340 755 0 0 0.2 0.2 {}
-T {ready} -1200 860 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 970 0 0 {name=MRP[1:0]
+C {devices/lab_pin.sym} -780 830 0 1 {name=l229 lab=PBIAS,st}
+C {devices/lab_pin.sym} -780 890 0 1 {name=l230 lab=st,VSS}
+C {devices/lab_pin.sym} -820 860 0 0 {name=l231 lab=kick}
+C {devices/lab_pin.sym} -780 860 0 1 {name=l232 lab=VSS}
+T {start-up: pulls pbias down while kick is high, two in series against leakage at ff 70 C} -860 905 0 0 0.2 0.2 {}
+T {headroom replica of the vref branch} -1200 940 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 1010 0 0 {name=MQL[1:0]
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1080 980 0 1 {name=l233 lab=ql,VSTORE}
+C {devices/lab_pin.sym} -1080 1040 0 1 {name=l234 lab=q1,ql}
+C {devices/lab_pin.sym} -1120 1010 0 0 {name=l235 lab=PBIAS}
+C {devices/lab_pin.sym} -1080 1010 0 1 {name=l236 lab=VSTORE}
+T {half the core current, a current source like mp3} -1160 1055 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 1010 0 0 {name=MQP[4:0]
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -780 980 0 1 {name=l237 lab=qp[3:0],q1}
+C {devices/lab_pin.sym} -780 1040 0 1 {name=l238 lab=q2,qp[3:0]}
+C {devices/lab_pin.sym} -820 1010 0 0 {name=l239 lab=q2}
+C {devices/lab_pin.sym} -780 1010 0 1 {name=l240 lab=VSTORE}
+T {mpl's type at several times its current density} -860 1055 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1010 0 0 {name=MQN[2:0]
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -480 980 0 1 {name=l241 lab=q2,qn[1:0]}
+C {devices/lab_pin.sym} -480 1040 0 1 {name=l242 lab=qn[1:0],VSS}
+C {devices/lab_pin.sym} -520 1010 0 0 {name=l243 lab=q2}
+C {devices/lab_pin.sym} -480 1010 0 1 {name=l244 lab=VSS}
+T {mn1's type, likewise denser: the stack needs more than the vref branch} -560 1055 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1010 0 0 {name=MQM[2:0]
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 980 0 1 {name=l245 lab=rb,qm[1:0]}
+C {devices/lab_pin.sym} -180 1040 0 1 {name=l246 lab=qm[1:0],VSS}
+C {devices/lab_pin.sym} -220 1010 0 0 {name=l247 lab=q2}
+C {devices/lab_pin.sym} -180 1010 0 1 {name=l248 lab=VSS}
+T {copies the stack current into the ready chain} -260 1055 0 0 0.2 0.2 {}
+T {ready} -1200 1090 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 1160 0 0 {name=MRP[1:0]
 l=10u
 w=1u
 ng=1
@@ -314,25 +394,25 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1080 940 0 1 {name=l89 lab=rp[0],VSTORE}
-C {devices/lab_pin.sym} -1080 1000 0 1 {name=l90 lab=nr,rp[0]}
-C {devices/lab_pin.sym} -1120 970 0 0 {name=l91 lab=PBIAS}
-C {devices/lab_pin.sym} -1080 970 0 1 {name=l92 lab=VSTORE}
-T {a fifth of the core current} -1160 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 970 0 0 {name=MRL
+C {devices/lab_pin.sym} -1080 1130 0 1 {name=l249 lab=rp[0],VSTORE}
+C {devices/lab_pin.sym} -1080 1190 0 1 {name=l250 lab=nr,rp[0]}
+C {devices/lab_pin.sym} -1120 1160 0 0 {name=l251 lab=PBIAS}
+C {devices/lab_pin.sym} -1080 1160 0 1 {name=l252 lab=VSTORE}
+T {a fifth of the core current} -1160 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 1160 0 0 {name=MRUA
 l=0.13u
-w=6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -780 940 0 1 {name=l93 lab=VSTORE}
-C {devices/lab_pin.sym} -780 1000 0 1 {name=l94 lab=nr}
-C {devices/lab_pin.sym} -820 970 0 0 {name=l95 lab=VSTORE}
-C {devices/lab_pin.sym} -780 970 0 1 {name=l96 lab=VSTORE}
-T {leakage keeps nr high while the core is off} -860 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 970 0 0 {name=MRN[1:0]
+C {devices/lab_pin.sym} -780 1130 0 1 {name=l253 lab=VSTORE}
+C {devices/lab_pin.sym} -780 1190 0 1 {name=l254 lab=nr}
+C {devices/lab_pin.sym} -820 1160 0 0 {name=l255 lab=run}
+C {devices/lab_pin.sym} -780 1160 0 1 {name=l256 lab=VSTORE}
+T {holds nr high until the start-up releases} -860 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1160 0 0 {name=MRN[1:0]
 l=0.13u
 w=1u
 ng=1
@@ -340,12 +420,103 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -480 940 0 1 {name=l97 lab=nr,rn[0]}
-C {devices/lab_pin.sym} -480 1000 0 1 {name=l98 lab=rn[0],VSS}
-C {devices/lab_pin.sym} -520 970 0 0 {name=l99 lab=VREF}
-C {devices/lab_pin.sym} -480 970 0 1 {name=l100 lab=VSS}
-T {short channel on vref, two in series for a steep turn-on: beats mrp once vref is near its level} -560 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 970 0 0 {name=MRDP
+C {devices/lab_pin.sym} -480 1130 0 1 {name=l257 lab=nr,rn[0]}
+C {devices/lab_pin.sym} -480 1190 0 1 {name=l258 lab=rn[0],ra}
+C {devices/lab_pin.sym} -520 1160 0 0 {name=l259 lab=VREF}
+C {devices/lab_pin.sym} -480 1160 0 1 {name=l260 lab=VSS}
+T {short channel on vref, two in series for a steep turn-on} -560 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1160 0 0 {name=MRA
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 1130 0 1 {name=l261 lab=ra}
+C {devices/lab_pin.sym} -180 1190 0 1 {name=l262 lab=rb}
+C {devices/lab_pin.sym} -220 1160 0 0 {name=l263 lab=run}
+C {devices/lab_pin.sym} -180 1160 0 1 {name=l264 lab=VSS}
+T {start-up released} -260 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 1310 0 0 {name=MDS
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1080 1280 0 1 {name=l265 lab=VSTORE}
+C {devices/lab_pin.sym} -1080 1340 0 1 {name=l266 lab=dcs}
+C {devices/lab_pin.sym} -1120 1310 0 0 {name=l267 lab=nr}
+C {devices/lab_pin.sym} -1080 1310 0 1 {name=l268 lab=VSTORE}
+T {charges cdly only while nr is low} -1160 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 1310 0 0 {name=MDC[2:0]
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -780 1280 0 1 {name=l269 lab=dc[1:0],dcs}
+C {devices/lab_pin.sym} -780 1340 0 1 {name=l270 lab=dly,dc[1:0]}
+C {devices/lab_pin.sym} -820 1310 0 0 {name=l271 lab=PBIAS}
+C {devices/lab_pin.sym} -780 1310 0 1 {name=l272 lab=VSTORE}
+T {a quarter of the core current, so a weak core takes longer} -860 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1310 0 0 {name=MDD
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -480 1280 0 1 {name=l273 lab=dly}
+C {devices/lab_pin.sym} -480 1340 0 1 {name=l274 lab=VSS}
+C {devices/lab_pin.sym} -520 1310 0 0 {name=l275 lab=nr}
+C {devices/lab_pin.sym} -480 1310 0 1 {name=l276 lab=VSS}
+T {empties cdly as soon as a condition drops} -560 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1310 0 0 {name=MDCAP
+l=10u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 1280 0 1 {name=l277 lab=VSS}
+C {devices/lab_pin.sym} -180 1340 0 1 {name=l278 lab=VSS}
+C {devices/lab_pin.sym} -220 1310 0 0 {name=l279 lab=dly}
+C {devices/lab_pin.sym} -180 1310 0 1 {name=l280 lab=VSS}
+T {cdly, about 1 pF} -260 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1310 0 0 {name=MDIP
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1280 0 1 {name=l281 lab=VSTORE}
+C {devices/lab_pin.sym} 120 1340 0 1 {name=l282 lab=dlyb}
+C {devices/lab_pin.sym} 80 1310 0 0 {name=l283 lab=dly}
+C {devices/lab_pin.sym} 120 1310 0 1 {name=l284 lab=VSTORE}
+T {minimum inverter} 40 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1310 0 0 {name=MDIN
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1280 0 1 {name=l285 lab=dlyb}
+C {devices/lab_pin.sym} 420 1340 0 1 {name=l286 lab=VSS}
+C {devices/lab_pin.sym} 380 1310 0 0 {name=l287 lab=dly}
+C {devices/lab_pin.sym} 420 1310 0 1 {name=l288 lab=VSS}
+T {minimum inverter} 340 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 1460 0 0 {name=MRDP
 l=0.5u
 w=0.3u
 ng=1
@@ -353,12 +524,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 940 0 1 {name=l101 lab=VSTORE}
-C {devices/lab_pin.sym} -180 1000 0 1 {name=l102 lab=READY}
-C {devices/lab_pin.sym} -220 970 0 0 {name=l103 lab=nr}
-C {devices/lab_pin.sym} -180 970 0 1 {name=l104 lab=VSTORE}
-T {output driver, weak pull-up so ready needs nr well low} -260 1015 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 970 0 0 {name=MRDN
+C {devices/lab_pin.sym} -1080 1430 0 1 {name=l289 lab=VSTORE}
+C {devices/lab_pin.sym} -1080 1490 0 1 {name=l290 lab=READY}
+C {devices/lab_pin.sym} -1120 1460 0 0 {name=l291 lab=dlyb}
+C {devices/lab_pin.sym} -1080 1460 0 1 {name=l292 lab=VSTORE}
+T {output driver} -1160 1505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1460 0 0 {name=MRDN
 l=0.13u
 w=1u
 ng=1
@@ -366,8 +537,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 940 0 1 {name=l105 lab=READY}
-C {devices/lab_pin.sym} 120 1000 0 1 {name=l106 lab=VSS}
-C {devices/lab_pin.sym} 80 970 0 0 {name=l107 lab=nr}
-C {devices/lab_pin.sym} 120 970 0 1 {name=l108 lab=VSS}
-T {output driver} 40 1015 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -780 1430 0 1 {name=l293 lab=READY}
+C {devices/lab_pin.sym} -780 1490 0 1 {name=l294 lab=VSS}
+C {devices/lab_pin.sym} -820 1460 0 0 {name=l295 lab=dlyb}
+C {devices/lab_pin.sym} -780 1460 0 1 {name=l296 lab=VSS}
+T {output driver} -860 1505 0 0 0.2 0.2 {}
