@@ -20,18 +20,22 @@ FIGURES = {
     + tuple(f"vgs_m{kind}{side}{stage}_mv" for stage in range(1, 5) for kind in "np" for side in "ab"),
     "shunt": ("ishunt_ua", "gate_v", "vref_v"),
     "leak_stages": ("leak_na",) + tuple(f"irev_{kind}{stage}_na" for stage in range(1, 5) for kind in ("pmos", "nmos")),
-    "stab": ("vstore_op_v", "ishunt_op_ua", "loop_gain_dc", "fc_hz", "pm_tian_deg", "pm_current_deg",
-             "pm_diff_deg", "pm_deg"),
+    "stab": ("vstore_op_v", "ishunt_op_ua", "ishunt_target_ua", "ihousekeeping_ua", "loop_gain_dc", "fc_hz",
+             "pm_tian_deg", "pm_current_deg", "pm_diff_deg", "pm_deg"),
 }
 
 # where the core never starts these have no value, and the row fails on vready_v
 STARTUP_DIAGNOSTICS = ("vcore_start_v", "vready_high_v")
 
-# nodes of the housekeeping's settled state that the rf and stab decks start from: the
-# reference stays schematic, so its inner nodes keep their names; of the drawn clamp only
-# its ports are named
-STATE_PREFIXES = ("xref.", "xdivider.")
-STATE_NODES = ("vref", "pbias", "ready", "tclamp", "trise", "tfall", "vstore")
+# nodes of the clamp deck's regulated state that the stab deck starts from: the reference,
+# divider and detector stay schematic, so their inner nodes keep their names; of the drawn
+# clamp only its ports are taken
+STATE_PREFIXES = ("xref.", "xdivider.", "xdetector.")
+STATE_NODES = ("vref", "pbias", "ready", "tclamp", "trise", "tfall", "pgood", "vstore")
+
+# The margin moves by about 10 degrees a decade of shunt current, so a run within 10 % of its
+# current (0.04 decade) reads its own point to better than a degree. Further off, it is refused.
+SHUNT_TOLERANCE = 0.10
 
 
 def settled(folder, prefixes, names):
@@ -76,6 +80,28 @@ def regulated_state(folder, header, netlist, code):
     """The regulated clamp loop of this corner and sample, from the clamp deck."""
     started(folder, "clamp", header, netlist, {"code": code, "keep_state": 1})
     return settled(folder, STATE_PREFIXES, STATE_NODES)
+
+
+def stab_run(folder, header, netlist, code):
+    """The stab deck from the regulated state of the clamp deck, its supply set from the
+    regulated storage level; refused where the shunt is off the run's current."""
+    state = regulated_state(folder, header, netlist, code)
+    guesses = " ".join(f"v({name})={value:.6g}" for name, value in sorted(state.items()))
+    lines = [f".nodeset {guesses} v(drain)={state['vstore']:.6g}"]
+    figures = spice.run(folder, "stab", spice.deck("stab", header, netlist,
+                                                   {"code": code, "vregulated": f"{state['vstore']:.6g}"}, lines))
+    figures["vstore_regulated_v"] = state["vstore"]
+    check_shunt(figures)
+    return figures
+
+
+def check_shunt(figures):
+    """Refuses a stab run whose shunt is off the current that the run asked for."""
+    current, target = spice.require(figures, "ishunt_op_ua", "ishunt_target_ua")
+    if not abs(current - target) <= SHUNT_TOLERANCE * abs(target):
+        raise spice.SimulationError(
+            f"shunt carries {current:.4g} uA at the operating point against {target:.4g} uA asked, "
+            f"more than {SHUNT_TOLERANCE:.0%} off, so this run would measure another point")
 
 
 def chain_run(folder, header, netlist, code, params=None):
@@ -144,14 +170,13 @@ def main(argv=None):
             ratings.run(folder)
             return 0
         if kind == "stab":
-            state = regulated_state(folder, header, netlist, code)
-            guesses = " ".join(f"v({name})={value:.6g}" for name, value in sorted(state.items()))
-            lines = [f".nodeset {guesses} v(drain)={state['vstore']:.6g}"]
-            figures = spice.run(folder, "stab", spice.deck("stab", header, netlist, {"code": code}, lines))
+            figures = stab_run(folder, header, netlist, code)
         else:
             figures = started(folder, kind, header, netlist, {"code": code})
         for name, value in zip(FIGURES[kind], spice.require(figures, *FIGURES[kind])):
             print(f"{name} = {value:.6g}")
+        if kind == "stab":
+            print(f"vstore_regulated_v = {figures['vstore_regulated_v']:.6g}")
         if kind == "startup":
             for name in STARTUP_DIAGNOSTICS:
                 if name in figures:

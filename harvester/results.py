@@ -90,18 +90,23 @@ def where_fields(where):
     return words[0], conditions
 
 
+def matches(value, run_value):
+    if isinstance(value, str) or isinstance(run_value, str):
+        return str(value) == str(run_value)
+    return math.isclose(value, run_value, rel_tol=1e-9, abs_tol=1e-15)
+
+
 def at(where, corner, conditions):
-    """Whether a run is at the corner and meets every given condition."""
+    """Whether a run is at the corner and meets every given condition; a condition given as a
+    tuple is met by any of its values."""
     run_corner, run_conditions = where_fields(where)
     if run_corner != corner:
         return False
     for key, value in conditions.items():
         if key not in run_conditions:
             return False
-        if isinstance(value, str) or isinstance(run_conditions[key], str):
-            if str(value) != str(run_conditions[key]):
-                return False
-        elif not math.isclose(value, run_conditions[key], rel_tol=1e-9, abs_tol=1e-15):
+        values = value if isinstance(value, tuple) else (value,)
+        if not any(matches(choice, run_conditions[key]) for choice in values):
             return False
     return True
 
@@ -309,7 +314,10 @@ CHARACTERISTICS = [
     ("PGOOD hysteresis, 0 and 70 C, mismatch", "pg.hysteresis_mv", {}, "mV", "harvester"),
     ("clamp setpoint, shunt sinking 10 uA, 0 and 70 C, mismatch", "clamp.vset_v", {}, "V", "harvester"),
     ("shunt capacity, VSTORE held at 1.32 V", "shunt.ishunt_ua", {}, "uA", "clamp"),
-    ("clamp loop phase margin, 1 to 100 uF, 1 to 100 uA", "stab.pm_deg", {}, "deg", "harvester"),
+    ("clamp loop phase margin, 1 to 100 uF, 1 to 100 uA", "stab.pm_deg", {"ishunt": (1e-6, 100e-6)}, "deg",
+     "harvester"),
+    ("clamp loop phase margin, 1 to 100 uF, 150 and 250 uA (0 dBm excess)", "stab.pm_deg",
+     {"ishunt": (150e-6, 250e-6)}, "deg", "harvester"),
     ("start-up level, reference within 2 %", "startup.vready_v", {}, "V", "harvester"),
     ("trim code", "trim.code", {}, "", "harvester"),
     ("largest gate-source voltage of a rectifier device, -6 dBm, VSTORE 1.32 V", "rf.vgs_max_v", OVERDRIVE, "V",
