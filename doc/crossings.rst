@@ -167,8 +167,8 @@ Results
      - stab
      - all five
      - phase margin 70.8 to 103.9 degrees at the row's points (worst slow_bcs, 1 uF,
-       100 uA); at 870 uA 92.9 to 94.6 degrees, with VSTORE in regulation at 1.259 to
-       1.422 V
+       100 uA); at 870 uA the clamp does not regulate (VSTORE pushed to 1.259 to
+       1.422 V, above the setpoint) and the overdriven loop reads 92.9 to 94.6 degrees
      - clamp_phase_margin yes
    * - reference
      - startup
@@ -196,14 +196,20 @@ Results
        438 nA, over the 400 nA that the specification sets at typical, which is
        recorded here and judged nowhere
 
+The stab runs above are of the bench at commit f90743d, before the detector was placed
+in its deck and before its supply was set so that the shunt carries the run's current.
+
 At the shunt's largest current in the -6 dBm rf runs (870 uA, held at fast_hot in the
 sign-off run), the stab bench also ran at the specification's three corners, with
 ``signoff sim signoff/harvester.toml stab --corner CORNER --at ishunt=870e-6 --at
-cext=1e-6,100e-6``: the phase margin is 93.5 to 94.2 degrees at tt, slow_cold and
-fast_hot, with VSTORE regulating at 1.324, 1.356 and 1.309 V. At that current the
-current-injection margin reads 3.0 to 4.1 degrees under Tian's double injection, against
-0.1 degrees at 100 uA; the cause of the larger difference was not studied, and both
-readings are far above 45 degrees.
+cext=1e-6,100e-6`` on the sources of commit 6b09035. That point is not regulation. The
+shunt cannot sink 870 uA at the setpoint, so it runs at full drive and VSTORE is pushed
+to 1.325 V (tt), 1.357 V (slow_cold) and 1.310 V (fast_hot), where it takes that
+current. The loop gain there is 14.9, 13.6 and 14.6, against 378 to 534 at 100 uA, and
+the phase margin of this overdriven loop is 93.4 to 94.2 degrees. The current-injection
+margin reads 3.4 to 3.7 degrees under Tian's double injection there, against 0.1 degrees
+at 100 uA. The cause of the larger difference was not studied, and both readings are far
+above 45 degrees.
 
 What missed
 -----------

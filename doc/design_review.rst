@@ -56,11 +56,21 @@ that covers it. A finding whose test has not run yet says so.
      - Loop gain by double injection with the gate capacitance left on the OTA
        output.
      - stab bench: Tian's double injection against current injection alone at the
-       shunt drain, at the four (cext, ishunt) points. Has run at the twelve (corner,
-       cext, ishunt) points of the sign-off run of commit f90743d named in the README: the two methods agree within 0.59 degrees, and the
-       worst margin is 68.1 degrees (slow_cold, 1 uF, 100 uA). At the shunt's largest
-       current in the -6 dBm rf runs, 870 uA, the margin is 93.5 to 94.2 degrees at the
-       three corners (run recorded in the crossings document).
+       shunt drain, at the four (cext, ishunt) points of clamp_phase_margin and the
+       four of clamp_phase_margin_0dbm. The detector loads VREF, PBIAS and the taps,
+       and the supply is set so that the shunt carries the run's current; a run more
+       than 10 % off that current is refused. Has run at the three corners with
+       ``signoff sim signoff/harvester.toml stab --corner CORNER`` on the sources of
+       commit 6b09035: the worst margin is 63.0 degrees (slow_cold, 1 uF, 100 uA), and
+       57.3 degrees at the 0 dBm excess (slow_cold, 1 uF, 150 uA); the two methods
+       agree within 0.63 degrees. The sign-off run named in the README predates the
+       detector and the current setting and read 68.1 degrees at the same point.
+       At 870 uA, the shunt's largest current in the -6 dBm rf runs, the clamp does
+       not regulate. The shunt is at full drive and VSTORE is pushed to 1.310 to
+       1.357 V, where the shunt takes that current, and the loop gain falls to 13.6
+       to 14.9 (against 378 to 534 at 100 uA). The 93.4 to 94.2 degrees read there
+       are the margin of that overdriven loop, not a margin in regulation (run
+       recorded in the crossings document).
    * - DR5
      - quiescent at tt: the clamp's one supply pin carries the shunt, so a setpoint
        10 mV low reads 500 uA.
