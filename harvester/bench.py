@@ -8,6 +8,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 from harvester import fit, model, port, ratings, spice, trim
 
 # figures each deck prints, in the order the log gives them
@@ -54,6 +56,27 @@ def settled(folder, prefixes, names):
 CORE_ONLY = [{"core": core} for core in trim.CORE_STARTS]
 STARTS = {"clamp": [{"core": core, "level": level} for level in (1.2, 1.1) for core in trim.CORE_STARTS],
           "pg": CORE_ONLY + [{"core": trim.CORE_STARTS[0], "tstep": step} for step in ("0.5u", "0.3u")]}
+
+
+def pgood_edges(path, start, stop):
+    """Rises and falls of PGOOD through half of VSTORE from start to stop, from the wrdata file
+    of the whole run (time, v(vstore), v(pgood)); a file that does not cover 0 to stop fails."""
+    header, rows = port.read_rows(path, spice.SimulationError)
+    if header != ["time", "v(vstore)", "v(pgood)"]:
+        raise spice.SimulationError(f"{path}: columns {' '.join(header)!r}, not time v(vstore) v(pgood)")
+    data = np.array(rows)
+    if len(rows) < 2 or not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{path}: no finite waveform")
+    time, vstore, pgood = data.T
+    if np.any(np.diff(time) < 0):
+        raise spice.SimulationError(f"{path}: time goes back")
+    if time[0] > 0 or time[-1] < stop * (1 - 1e-9) or not 0 <= start < stop:
+        raise spice.SimulationError(f"{path}: {time[0]:.6g} to {time[-1]:.6g} s does not cover "
+                                    f"the window {start:.6g} to {stop:.6g} s")
+    window = (time >= start) & (time <= stop)
+    high = (pgood > 0.5 * vstore)[window].astype(int)
+    steps = np.diff(high)
+    return int(np.sum(steps > 0)), int(np.sum(steps < 0))
 
 
 def started(folder, bench, header, netlist, params):
@@ -152,6 +175,11 @@ def main(argv=None):
             figures = started(folder, kind, header, netlist, {"code": code})
         for name, value in zip(FIGURES[kind], spice.require(figures, *FIGURES[kind])):
             print(f"{name} = {value:.6g}")
+        if kind == "pg":
+            start, stop = spice.require(figures, "ramp_start_s", "ramp_end_s")
+            rises, falls = pgood_edges(folder / "pg.data", start, stop)
+            print(f"pgood_rises = {rises}")
+            print(f"pgood_falls = {falls}")
         if kind == "startup":
             for name in STARTUP_DIAGNOSTICS:
                 if name in figures:

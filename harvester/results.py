@@ -22,7 +22,7 @@ import subprocess
 import sys
 import tomllib
 
-from harvester import cpu, spice
+from harvester import cpu, spice, trim
 from harvester.network import load_impedances
 from harvester.split import rows as split_rows
 
@@ -337,10 +337,10 @@ MODEL_PARAMETERS = [
     ("reverse current at rest, VSTORE 1.0 V (leak deck, rectifier pin)", "model.i_rev_na", {}, "nA", "harvester"),
     ("largest fit residual in efficiency", "model.residual_max_pp", {}, "pp", "harvester"),
     ("power of the least efficiency, -14 to -4 dBm", "model.pce_min_dbm", {}, "dBm", "harvester"),
-    ("time to charge 1 uF from 0 V to 1.00 V, -10 dBm, 915 MHz, no load", "model.t_charge_915_ms", {}, "ms",
-     "harvester"),
-    ("time to charge 1 uF from 0 V to 1.00 V, -10 dBm, 2.45 GHz, no load", "model.t_charge_2450_ms", {}, "ms",
-     "harvester"),
+    (f"time to charge 1 uF from 0 V to {trim.TARGET_RISE:.2f} V, -10 dBm, 915 MHz, no load",
+     "model.t_charge_915_ms", {}, "ms", "harvester"),
+    (f"time to charge 1 uF from 0 V to {trim.TARGET_RISE:.2f} V, -10 dBm, 2.45 GHz, no load",
+     "model.t_charge_2450_ms", {}, "ms", "harvester"),
 ]
 
 

@@ -13,7 +13,9 @@ import tomllib
 
 from harvester import spice
 
-TARGET_RISE = 1.00
+# set above 1.00 V so that the ff process trims to code 5, because at code 4 its falling
+# threshold came within 8 mV of the 0.9 V storage floor at 0 C
+TARGET_RISE = 1.01
 CODES = range(8)
 TABLE = spice.ROOT / "harvester" / "trim_table.json"
 LIMITS = spice.ROOT / "signoff" / "harvester.limits.toml"

@@ -15,18 +15,18 @@ HEADER = """* ss temp=70 sample 3
 def test_nearest_code_wins_in_either_order():
     low_first = {0: 0.94, 1: 0.97, 2: 0.995, 3: 1.02, 4: 1.05}
     high_first = dict(reversed(list(low_first.items())))
-    assert trim.nearest(low_first) == 2
-    assert trim.nearest(high_first) == 2
+    assert trim.nearest(low_first, 1.00) == 2
+    assert trim.nearest(high_first, 1.00) == 2
 
 
 def test_nearest_code_above_and_below_target():
-    assert trim.nearest({5: 1.012, 6: 0.991}) == 6
-    assert trim.nearest({6: 0.991, 5: 1.012}) == 6
-    assert trim.nearest({5: 1.009, 6: 0.988}) == 5
+    assert trim.nearest({5: 1.012, 6: 0.991}, 1.00) == 6
+    assert trim.nearest({6: 0.991, 5: 1.012}, 1.00) == 6
+    assert trim.nearest({5: 1.009, 6: 0.988}, 1.00) == 5
 
 
 def test_tie_goes_to_the_lower_code():
-    assert trim.nearest({4: 1.01, 3: 0.99}) == 3
+    assert trim.nearest({4: 1.01, 3: 0.99}, 1.00) == 3
 
 
 def test_straps_tie_each_pin_msb_first(tmp_path):
