@@ -1,35 +1,30 @@
-startup: reference start-up on a slow storage ramp, against a forced start
-.param code=3 core=0.15 tramp=1.0
-.param top=1.2 early=0.95 unit_na=20
+startup: housekeeping on a storage ramp from 0 V, against a forced start
+.param code=3 core=0.15 tramp=1.0 steps=3000
+.param top=1.2 unit_na=20
 .include benches/straps.spice
-.option abstol=1e-14
 
-* the reference, loaded by the clamp and divider, on a ramp from 0 V to the top; a 1u/4u
-* unit on PBIAS reads its core current
+* The reference's start-up and READY switch nanoampere nodes on a ramp as slow as 1 V/s, and
+* ngspice only follows those edges with a tight truncation-error bound.
+.option abstol=1e-14 trtol=0.1
+
+* a stiff ramp from 0 V: 10 ohm into 1 uF is 10 us, a hundredth of the shortest ramp
 vsource source 0 pwl(0 0 {tramp} {top} {2*tramp} {top})
-rsource source ramp 1k
+rsource source ramp 10
 creservoir ramp 0 1u
+
+* the housekeeping as the top level joins it, the shunt's drain through an ammeter, PGOOD
+* into the microcontroller's input; a 1u/4u unit on PBIAS reads the core current
 xstraps ramp 0 trim2 trim1 trim0 straps code={code}
 xref ramp 0 trim2 trim1 trim0 vref pbias ready reference
 xdivider ramp 0 tfall trise tclamp divider
-xclamp ramp ramp 0 vref tclamp pbias ready clamp
+xdetector ramp 0 vref trise tfall pbias ready pgood detector
+vshunt ramp shunt 0
+xclamp ramp shunt 0 vref tclamp pbias ready clamp
+cmcu pgood 0 5p
 xunit unit pbias ramp ramp sg13_lv_pmos w=1u l=4u ng=1
 vunit unit 0 0
 
-* the whole housekeeping on a ramp that stops short of the power-good threshold: PGOOD
-* and the shunt must stay off all the way up
-vearly early_source 0 pwl(0 0 {tramp*early/top} {early} {2*tramp} {early})
-rearly early_source early 1k
-cearly early 0 1u
-vshunt early shunt 0
-xstraps_early early 0 trim2_early trim1_early trim0_early straps code={code}
-xref_early early 0 trim2_early trim1_early trim0_early vref_early pbias_early ready_early reference
-xdivider_early early 0 tfall_early trise_early tclamp_early divider
-xdetector_early early 0 vref_early trise_early tfall_early pbias_early ready_early pgood_early detector
-xclamp_early early shunt 0 vref_early tclamp_early pbias_early ready_early clamp
-cmcu_early pgood_early 0 5p
-
-* a copy forced on at the top, start-up latch released
+* a copy forced on at the top, start-up released
 vforced forced 0 {top}
 xstraps_forced forced 0 trim2_forced trim1_forced trim0_forced straps code={code}
 xforced forced 0 trim2_forced trim1_forced trim0_forced vref_forced pbias_forced ready_forced reference
@@ -37,16 +32,17 @@ xunit_forced unit_forced pbias_forced forced forced sg13_lv_pmos w=1u l=4u ng=1
 vunit_forced unit_forced 0 0
 .ic v(xforced.core)={core} v(xforced.kick)=0 v(pbias_forced)={top - 0.35}
 
-.csparam step={tramp/3000}
-.csparam stop={1.05*tramp}
+.csparam step={tramp/steps}
+.csparam stop={1.2*tramp}
 .csparam top={top}
 .csparam unit_na={unit_na}
 .control
+save v(ramp) v(vref) v(ready) v(pgood) i(vshunt) i(vunit) v(vref_forced) i(vunit_forced)
 tran $&step $&stop 0 $&step
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata startup.data v(ramp) v(vref) v(ready) v(pgood_early)
+wrdata startup.data v(ramp) v(vref) v(ready) v(pgood) i(vshunt)
 meas tran forced_vref_v find v(vref_forced) at=$&stop
 meas tran forced_unit find i(vunit_forced) at=$&stop
 let forced_unit_na = forced_unit*1e9
@@ -77,6 +73,13 @@ else
   meas tran vready_v find v(ramp) at=tvalid
 end
 
+* PGOOD's highest level below the storage floor, the shunt's largest current below 1.1 V
+meas tran t_floor when v(ramp)=0.9 cross=1
+meas tran t_shunt when v(ramp)=1.1 cross=1
+meas tran pgood_early_v max v(pgood) from=0 to=t_floor
+let shunt_ua = 1e6*i(vshunt)
+meas tran shunt_early_ua max shunt_ua from=0 to=t_shunt
+
 * diagnostics: where the core reaches half its current and READY rises
 let unit_current = i(vunit)
 let half_unit = unit_na/2*1e-9
@@ -85,8 +88,6 @@ meas tran vcore_start_v find v(ramp) at=tcore
 let ready_share = v(ready)/(v(ramp) + 1e-3)
 meas tran tready when ready_share=0.5 rise=last
 meas tran vready_high_v find v(ramp) at=tready
-meas tran pgood_early_v max v(pgood_early)
-let shunt_ua = 1e6*i(vshunt)
-meas tran shunt_early_ua max shunt_ua
+meas tran vref_ready_v find v(vref) at=tready
 .endc
 .end

@@ -27,7 +27,7 @@ FIGURES = {
 }
 
 # where the core never starts these have no value, and the row fails on vready_v
-STARTUP_DIAGNOSTICS = ("vcore_start_v", "vready_high_v")
+STARTUP_DIAGNOSTICS = ("vcore_start_v", "vready_high_v", "vref_ready_v")
 
 # nodes of the clamp deck's regulated state that the stab deck starts from: the reference,
 # divider and detector stay schematic, so their inner nodes keep their names; of the drawn
@@ -56,10 +56,12 @@ def settled(folder, prefixes, names):
 # forced starts of each deck, tried in turn until ngspice completes: the reference's core node;
 # for the clamp deck also the storage level that PBIAS starts at; for the pg deck last runs at
 # finer time steps, because in 5 of 160 samples ngspice stopped on 'timestep too small' from
-# every start at 1 us (failure note "Power-good ramp stopped on the solver's time step")
+# every start at 1 us (failure note "Power-good ramp stopped on the solver's time step"); for
+# the startup deck a last run at a third of its time step, for the same reason
 CORE_ONLY = [{"core": core} for core in trim.CORE_STARTS]
 STARTS = {"clamp": [{"core": core, "level": level} for level in (1.2, 1.1) for core in trim.CORE_STARTS],
-          "pg": CORE_ONLY + [{"core": trim.CORE_STARTS[0], "tstep": step} for step in ("0.5u", "0.3u")]}
+          "pg": CORE_ONLY + [{"core": trim.CORE_STARTS[0], "tstep": step} for step in ("0.5u", "0.3u")],
+          "startup": CORE_ONLY + [{"core": trim.CORE_STARTS[0], "steps": 10000}]}
 
 
 def pgood_edges(path, start, stop):
@@ -94,8 +96,9 @@ def reference_state(folder, header, netlist, code, params=None):
     """The housekeeping settled at the run's storage level (benches/settle.sp)."""
     started(folder, "settle", header, netlist, {"code": code, **(params or {})})
     state = settled(folder, ("xref.",), ("vref", "pbias", "ready", "vstore"))
-    if not state.get("ready", 0) > 0.5 * state["vstore"]:
-        raise spice.SimulationError(f"READY is low after the settle run at {state['vstore']} V")
+    if not state.get("vref", 0) > trim.DEAD_VREF:
+        raise spice.SimulationError(f"VREF is {state.get('vref')} V after the settle run at {state['vstore']} V, "
+                                    f"so the forced start did not hold")
     return {name: value for name, value in state.items() if name != "vstore"}
 
 
