@@ -2,7 +2,8 @@ clamp: setpoint with the shunt sinking ishunt beside 50 kohm
 .param code=3 core=0.15 level=1.2 ishunt=10u keep_state=0
 .param setpoint=1.2 rload=50k vhigh=1.32 thold=1m tstop=4m window=0.5m
 .include benches/straps.spice
-.option abstol=1e-14
+* a tight truncation-error bound, so ngspice follows the reference's start-up and READY edges
+.option abstol=1e-14 trtol=0.1
 
 * the rectifier's current as a DC source into the load, the reservoir and the shunt
 ifeed 0 vstore dc {setpoint/rload + ishunt}

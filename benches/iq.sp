@@ -2,7 +2,8 @@ iq: housekeeping current after start-up, at the corner's code and one code eithe
 .param vdd=1.2 code=3 core=0.15
 .param code_down={max(code - 1, 0)} code_up={min(code + 1, 7)}
 .include benches/straps.spice
-.option abstol=1e-14
+* a tight truncation-error bound, so ngspice follows the reference's start-up and READY edges
+.option abstol=1e-14 trtol=0.1
 
 * each copy on its own storage source, the shunt drain fed apart so that only the
 * reference, divider, detector and clamp amplifier count

@@ -2,7 +2,8 @@ pg: power-good thresholds on a slow storage ramp
 .param code=3 core=0.15 tstep=1u
 .param low=0.85 high=1.10 tsettle=3m tramp=2m tstart=1m
 .include benches/straps.spice
-.option abstol=1e-14
+* a tight truncation-error bound, so ngspice follows the reference's start-up and READY edges
+.option abstol=1e-14 trtol=0.1
 
 * storage ramped up, then down, through both thresholds from a 100 ohm source
 vramp ramp 0 pwl(0 {low} {tsettle} {low} {tsettle + tramp} {high} {tsettle + 2*tramp} {low})

@@ -1,7 +1,8 @@
 settle: reference, divider, detector and clamp at the storage level of the run
 .param vstore=0.9 code=3 core=0.15
 .include benches/straps.spice
-.option abstol=1e-14
+* a tight truncation-error bound, so ngspice follows the reference's start-up and READY edges
+.option abstol=1e-14 trtol=0.1
 
 vstore vstore 0 {vstore}
 

@@ -3,7 +3,8 @@ shunt: current that the clamp's shunt sinks with the storage node held at vstore
 .include benches/straps.spice
 .include build/xschem/reference.spice
 .include build/xschem/divider.spice
-.option abstol=1e-14
+* a tight truncation-error bound, so ngspice follows the reference's start-up and READY edges
+.option abstol=1e-14 trtol=0.1
 
 * storage node held; the shunt's drain current flows through vshunt
 vstore vstore 0 {vstore}

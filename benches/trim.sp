@@ -1,7 +1,8 @@
 trim: VREF of every code on nominal models at 27 C
 .param supply=1.0 core=0.15 release=100u
 .include benches/straps.spice
-.option abstol=1e-14
+* a tight truncation-error bound, so ngspice follows the reference's start-up and READY edges
+.option abstol=1e-14 trtol=0.1
 
 vstore vstore 0 {supply}
 xdivider vstore 0 tfall trise tclamp divider

@@ -414,7 +414,7 @@ C {devices/lab_pin.sym} -780 1160 0 1 {name=l256 lab=VSTORE}
 T {holds nr high until the start-up releases} -860 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 1160 0 0 {name=MRN[1:0]
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -424,7 +424,7 @@ C {devices/lab_pin.sym} -480 1130 0 1 {name=l257 lab=nr,rn[0]}
 C {devices/lab_pin.sym} -480 1190 0 1 {name=l258 lab=rn[0],ra}
 C {devices/lab_pin.sym} -520 1160 0 0 {name=l259 lab=VREF}
 C {devices/lab_pin.sym} -480 1160 0 1 {name=l260 lab=VSS}
-T {short channel on vref, two in series for a steep turn-on} -560 1205 0 0 0.2 0.2 {}
+T {short channel on vref, two in series: wide, so it passes vref well under its level at ss 0 C} -560 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 1160 0 0 {name=MRA
 l=0.13u
 w=1u
@@ -465,8 +465,8 @@ C {devices/lab_pin.sym} -820 1310 0 0 {name=l271 lab=PBIAS}
 C {devices/lab_pin.sym} -780 1310 0 1 {name=l272 lab=VSTORE}
 T {a quarter of the core current, so a weak core takes longer} -860 1355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 1310 0 0 {name=MDD
-l=0.13u
-w=0.3u
+l=8u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -476,20 +476,17 @@ C {devices/lab_pin.sym} -480 1280 0 1 {name=l273 lab=dly}
 C {devices/lab_pin.sym} -480 1340 0 1 {name=l274 lab=VSS}
 C {devices/lab_pin.sym} -520 1310 0 0 {name=l275 lab=nr}
 C {devices/lab_pin.sym} -480 1310 0 1 {name=l276 lab=VSS}
-T {empties cdly as soon as a condition drops} -560 1355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 1310 0 0 {name=MDCAP
-l=10u
-w=10u
-ng=1
+T {empties cdly within a few microseconds when a condition drops; long, because nr rests 40 mV above VSS at ff 70 C and a short device would drain the charging current} -560 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 1310 0 0 {name=CDLY
+model=cap_cmim
+w=25u
+l=25u
 m=1
-model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -180 1280 0 1 {name=l277 lab=VSS}
-C {devices/lab_pin.sym} -180 1340 0 1 {name=l278 lab=VSS}
-C {devices/lab_pin.sym} -220 1310 0 0 {name=l279 lab=dly}
-C {devices/lab_pin.sym} -180 1310 0 1 {name=l280 lab=VSS}
-T {cdly, about 1 pF} -260 1355 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -200 1280 0 1 {name=l901 lab=dly}
+C {devices/lab_pin.sym} -200 1340 0 1 {name=l902 lab=VSS}
+T {cdly, about 1 pF of mim: a gate capacitor's tunnelling current would hold dly off the rail at ff 70 C} -260 1355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1310 0 0 {name=MDIP
 l=0.13u
 w=0.3u
