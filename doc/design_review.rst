@@ -87,9 +87,11 @@ that covers it. A finding whose test has not run yet says so.
      - Forced start by .ic on the core node, and the run is refused unless the
        forced core current and VREF are valid. The trim search that picks the code
        also holds PBIAS until 100 us and refuses a dead reference.
-     - Planted fault with the start-up device removed must fail the row.
-       Has run: the faults check of the sign-off run of commit f90743d named in the README passes, so the row fails with the fault
-       planted; the intact design reads at most 0.699 V (slow_cold).
+     - Planted fault with the start-up device cut off PBIAS must fail the row, and on
+       the ramp PGOOD must stay under 0.1 V below 0.9 V and the shunt under 1 uA below
+       1.1 V (rows pgood_early and shunt_early on ramps of 1 ms, 10 ms and 1 s). The
+       faults check of the sign-off run named in the README covers the planted fault;
+       the ramp rows run in the same run.
    * - DR7
      - clamp_setpoint at slow_cold: only the pg bench chose a trim code, so the clamp
        ran the mid code and fell under 1.1 V.
@@ -229,3 +231,68 @@ that covers it. A finding whose test has not run yet says so.
        run of commit 940f3dd named in the README: 0.94 pp at tt (model 20.80 %, transistors
        19.86 %), 0.58 pp at slow_cold (19.51 %, 18.93 %) and 0.06 pp at fast_hot
        (18.42 %, 18.36 %), against 3 pp.
+
+Third round: power-up, cold start, model range, every block drawn, tri-band option
+----------------------------------------------------------------------------------
+
+The plan's later parts were reviewed in the same way after the specification was signed
+off. These findings belong mostly to work that is not built yet; each row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and whether it has run
+   * - DR17
+     - Cold start at 2.45 GHz, -10 dBm, slow_cold: PGOOD falls at 0.947 of its rising
+       threshold, where 50 kohm takes about 19 uA, while the model gives 15.6 uA at
+       0.9 V, so VSTORE settles near 0.81 V and PGOOD cycles every 14 ms on 1 uF. A row
+       of one rise and no fall fails there although the specification's level is met.
+     - serious
+     - One rise and no fall held at -10 dBm at 915 MHz and at the lowest power that
+       sustains the load at 2.45 GHz; clean bursts with their period at -10 dBm,
+       2.45 GHz.
+     - coldstart bench on the rectifier's model at every corner. Not run: the bench is
+       not built yet (pending list).
+   * - DR18
+     - CPU: a staircase of powers does not make fit points cheap, because the rails and
+       gate bias settle with a 110 ns time constant after each step, so five powers by
+       four levels by two bands take 29 to 47 core-minutes a corner.
+     - serious
+     - Every fit point priced as a held run; about 24 points a corner in CI, the full
+       grid in ``make pdr-sweep``.
+     - The model bench's CPU seconds in the README's table. Not run: the model over
+       the whole range is not built yet (pending list).
+   * - DR19
+     - Tri-band rows at the specification's levels: a tri-band network that loses 1 dB
+       more than the dual-band one gives 15.8 uA at 0.9 V, 915 MHz, slow_cold, against
+       the 18 uA that 50 kohm needs.
+     - serious
+     - Binding tri-band rows only at 1.8 GHz and on S11; the specification's levels on
+       the tri-band network are stretch rows until its synthesis shows margin.
+     - The tri-band configuration's rows and the loss split of its synthesis. Not run:
+       the tri-band network is not built yet (pending list).
+   * - DR20
+     - The model cannot stand for the tri-band network: 1.8 GHz falls into the
+       2.45 GHz coefficients, and both networks give the same parameters at 915 MHz.
+     - moderate
+     - A network instance parameter with coefficients for each network and band.
+     - ``make pdr-sweep`` for both networks. Not run (pending list).
+   * - DR21
+     - rfpads: the kit's default bondpad, stacked down to Metal3, extracts about
+       72 fF a pin against the 40 fF budget.
+     - moderate
+     - TopMetal2-only pads with no metal under the opening, route budgeted at 14 fF.
+     - rfpads' own row on its pin capacitance. Not run: the pads are not drawn yet
+       (pending list).
+   * - DR22
+     - Divider area: 45 rhigh units of 0.5 um by 180 um are 4,050 um2 of bodies
+       against a 60 um by 40 um budget.
+     - moderate
+     - A budget of 120 um by 80 um with folded units.
+     - The divider's drawn area in the README's drawn-cell table. Not run: the divider
+       is not drawn yet (pending list).
