@@ -211,6 +211,42 @@ margin reads 3.4 to 3.7 degrees under Tian's double injection there, against 0.1
 at 100 uA. The cause of the larger difference was not studied, and both readings are far
 above 45 degrees.
 
+Housekeeping after the power-up changes
+----------------------------------------
+
+The reference's start-up and READY and the detector's default state changed after the runs
+above, and the trim target moved to 1.01 V, so the housekeeping's benches ran again at the
+five crossings on the sources of this change, with
+``signoff sim doc/crossings.toml startup pg clamp iq trim --corner
+slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs -j 8``. Every row that these benches
+serve is met there except quiescent, which the specification sets at typical only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at the five crossings
+     - Rows
+   * - startup
+     - ramps of 1 ms, 10 ms and 1 s: PGOOD at most 42.1 mV below 0.9 V, the shunt at
+       most 23.6 nA below 1.1 V; VREF within 2 % from 0.576 to 0.699 V on the 1 s ramp
+     - pgood_early, shunt_early, ref_startup yes
+   * - pg
+     - rising threshold 0.9805 to 1.0341 V, falling threshold 0.9207 V at worst, one
+       rise and one fall in all 200 runs
+     - pg_rise, pg_fall, pg_single_rise, pg_single_fall yes
+   * - clamp
+     - setpoint 1.1789 to 1.2438 V
+     - clamp_setpoint yes
+   * - trim
+     - codes 3 (ss) and 5 (ff) as in the table, largest step 28.9 mV
+     - trim_table, trim_code, trim_step yes
+   * - iq
+     - 248.4 (slow_hot), 434.7 (fast_cold), 500.9 (fast_hot_low), 224.3 (slow_bcs) and
+       474.0 nA (fast_wcs), all at 1.2 V
+     - quiescent is a row at typical only, so the three ff crossings over 400 nA are
+       recorded here and judged nowhere
+
 What missed
 -----------
 
@@ -222,5 +258,5 @@ specification there (drift 7.12 mV, S11 -10.60 dB). The item stands in
 it means a smaller coupling or switch capacitance in the rectifier, which moves the
 chip impedance and the network.
 
-The housekeeping's current at ff and 70 C (438.4 nA at fast_hot_low) is over 400 nA, but
+The housekeeping's current at ff and 70 C (438.4 nA at fast_hot_low before the power-up changes, 500.9 nA after) is over 400 nA, but
 the specification sets quiescent at typical only, so no row missed.

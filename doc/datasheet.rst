@@ -50,7 +50,7 @@ Pins
    * - PGOOD
      - output
      - power good, CMOS on VSTORE; high above the rising threshold until VSTORE falls
-       below the falling threshold, and low while the reference is not ready
+       below the falling threshold, and low while the reference is not valid (READY low)
 
 Operating conditions
 --------------------
@@ -79,12 +79,19 @@ Operating conditions
 Operation
 ---------
 
-VSTORE charges from 0 V through the rectifier alone. The reference starts near 0.47 V of
-VSTORE and VREF is within 2 % of its final value by 0.65 V (typical, 0.70 V at slow_cold). Until the
-reference signals READY, the clamp's shunt gate and PGOOD are held low. PGOOD rises when
-VSTORE crosses 2.5 VREF (1.01 V after trim) and falls at 0.93 to 0.97 V (tt, 40
-samples), and the clamp
-sinks the excess above 3 VREF (1.20 V).
+VSTORE charges from 0 V through the rectifier alone. Nothing acts on it until the
+reference is valid. The reference's start-up pulls PBIAS down until the core carries
+current and VREF is up, and READY rises only when the start-up has released, VSTORE stands
+above a replica of the VREF branch's headroom, VREF passes the ready chain's pair, and a
+1 pF capacitor has been charged by a quarter of the core current, so a core still coming
+up holds READY back. While READY is low the clamp's shunt gate is held at VSS and the
+detector's second stage reads "below", so PGOOD and the tap switch stay low. On ramps from
+0 V in 1 ms, 10 ms and 1 s, READY rises between 0.65 and 1.01 V of VSTORE with VREF within
+2.3 % of its final value (startup bench, every corner at 0 and 70 C), and PGOOD stays under
+43 mV below 0.9 V and the shunt under 25 nA below 1.1 V. On a 1 s ramp VREF is within 2 % of
+its final value from 0.65 V (typical, 0.70 V at slow_cold). PGOOD rises when VSTORE crosses
+2.5 VREF (1.01 V after trim) and falls at 18/19 of that level, at or above 0.92 V over
+mismatch and temperature; the clamp sinks the excess above 3 VREF (1.21 V).
 
 The trim code for a lot is the one whose VREF, on that lot's process at 27 C, puts the
 rising threshold nearest 1.01 V. The simulated corners trim to code 4 (tt), 3 (ss) and

@@ -112,9 +112,11 @@ The datasheet (`doc/datasheet.rst`) gives the pins, the application network and 
 
 The project needs ngspice 45, xschem, KLayout, Magic, Netgen and OpenVAF (which compiles the model for ngspice's OSDI), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the sign-off command installed on the design machines (`signoff help`). `signoff` is not part of this repository: it runs DRC, LVS and the extraction of the drawn cells and the benches at every corner, and judges each figure against the locked limits in `signoff/*.limits.toml`. Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) come from `requirements.txt`.
 
-On a fresh machine, the whole chain at the typical corner (netlists from the schematics, the layouts, then the rf bench at 915 MHz and 2.45 GHz) runs with
+On a fresh machine, the whole chain at the typical corner runs with
 
-    python3 -m pip install -r requirements.txt && make netlists layout typical
+    python3 -m pip install -r requirements.txt && make typical
+
+`make typical` builds what the configuration loads (the netlists from the schematics, the layouts and the compiled model), then runs the rf bench's rows at tt, 915 MHz and 2.45 GHz. `make bench-NAME`, `make compare` and `make pdr-sweep` build the same first.
 
 and the tests, the project's test command that `.ci/run` calls, run with
 
@@ -124,8 +126,8 @@ and the tests, the project's test command that `.ci/run` calls, run with
 
 | Target | Does |
 |---|---|
-| `make bench-NAME CORNER=tt` | one bench at one corner |
-| `make typical` | the rf bench's rows at tt on the extraction |
+| `make bench-NAME CORNER=tt` | the netlists, layouts and model, then one bench at one corner |
+| `make typical` | the netlists, layouts and model, then the rf bench's rows at tt on the extraction |
 | `make layout` | the drawn rectifier and clamp (build/layout/*.gds) and their plots |
 | `make trim` | the trim search at each corner, written to `harvester/trim_table.json` |
 | `make synthesis` | the chip impedance from held rf runs at tt and the balun and match synthesized for it, repeated until the impedance settles; writes `harvester/chip_impedance.json` and `spice/application.spice` |
