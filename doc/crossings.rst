@@ -1,5 +1,5 @@
 Crossings of the specification's ranges
-======================================
+=======================================
 
 The specification's corners pair slow transistors with a cold, low supply and fast ones
 with a hot, high supply. Before the corners count as closed, each block's shortest bench

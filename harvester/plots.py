@@ -34,17 +34,19 @@ def power_split(spec, out):
 
 
 def startup(spec, out):
-    run = next((spec / "startup").glob("tt_*"))
-    data = np.loadtxt(run / "startup.data", skiprows=1)
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot(data[:, 1], data[:, 2], label="VREF")
-    axes.plot(data[:, 1], data[:, 3], label="READY")
-    axes.set_xlabel("VSTORE (V), 1 s ramp from 0 V")
-    axes.set_ylabel("V")
-    axes.set_xlim(0, 1.2)
-    axes.set_title("Reference start-up, tt (reference schematic, clamp extracted)")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+    """VREF, READY and PGOOD against VSTORE on the 1 ms and 1 s ramps at tt."""
+    figure, panels = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100, sharey=True)
+    for axes, tramp, label in zip(panels, ("0.001", "1.0"), ("1 ms", "1 s")):
+        data = np.loadtxt(spec / "startup" / f"tt_tramp_{tramp}" / "startup.data", skiprows=1)
+        rising = data[:, 0] <= float(tramp)
+        for column, name in ((2, "VREF"), (3, "READY"), (4, "PGOOD")):
+            axes.plot(data[rising, 1], data[rising, column], label=name)
+        axes.set_xlabel(f"VSTORE (V), {label} ramp from 0 V")
+        axes.set_xlim(0, 1.2)
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("V")
+    panels[0].legend(fontsize=8)
+    figure.suptitle("Power-up at tt (reference, divider, detector schematics, clamp extracted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "startup.png")
     plt.close(figure)
