@@ -157,7 +157,10 @@ that covers it. A finding whose test has not run yet says so.
        clean-clone run of commit 940f3dd took 17 min 37 s of wall time (91.5
        core-minutes of analysis, the model bench 37.9 of them against the plan's 24,
        which stands in the pending list), with rf at tt 100.4 s (915 MHz) and 149.7 s
-       (2.45 GHz).
+       (2.45 GHz). The clean-clone run of commit 9c53168, with the power-up rows and the
+       housekeeping decks at a tight truncation-error bound, took 23 min 20 s of wall time
+       (151.9 core-minutes of analysis, the model bench 58.4 of them), with rf at tt 111.0 s
+       (915 MHz) and 178.9 s (2.45 GHz).
    * - DR11
      - LVS of the rectifier: a coupling capacitor split into two common-centroid units
        is matched as two parallel MIMs whose perimeters add; a MIM netlisted with its
@@ -228,9 +231,9 @@ that covers it. A finding whose test has not run yet says so.
      - The model bench compares the model with its own whole-chain rf run at -10 dBm,
        915 MHz, 0.9 V, efficiency defined as in pce_915.
      - pce_error_pp at every corner with both efficiencies printed. Has run in the clean-clone
-       run of commit 940f3dd named in the README: 0.94 pp at tt (model 20.80 %, transistors
-       19.86 %), 0.58 pp at slow_cold (19.51 %, 18.93 %) and 0.06 pp at fast_hot
-       (18.42 %, 18.36 %), against 3 pp.
+       run of commit 9c53168 named in the README: 0.93 pp at tt (model 20.76 %, transistors
+       19.83 %), 0.58 pp at slow_cold (19.49 %, 18.91 %) and 0.05 pp at fast_hot
+       (18.37 %, 18.32 %), against 3 pp.
 
 Third round: power-up, cold start, model range, every block drawn, tri-band option
 ----------------------------------------------------------------------------------
