@@ -183,7 +183,7 @@ ngspice analysis seconds of `signoff run signoff/harvester.toml` (signoff 1.6c, 
 
 Of the rf runs in that table, the two at tt, -10 dBm took 111.0 s (915 MHz, 483 cycles) and 178.9 s (2.45 GHz, 790 cycles), eight runs sharing the machine; the runs at 2.45 GHz stand over the plan's 120 s in the pending list. The model bench took 1157 to 1187 s of ngspice analysis a corner (58.4 core-minutes for the three, against the plan's 24): at tt its twelve held fit runs took 876 s together, the whole chain's rf run 292 s, and the rest run, the model's chain run and the charge runs 13 s. The housekeeping decks now run with a tight truncation-error bound (failure note on the start-up ramps), which took the pg samples from 11.1 to 17.8 s and the clamp runs from 3.3 to 7.1 s against the run of commit 940f3dd. The whole `.ci/run` of commit 9c53168 on a clean clone with an empty HOME, `make check` included, took 23 min 20 s of wall time on 8 cores (146 CPU-minutes); in it the harvester's two planted faults took 189 s.
 
-`make typical` (the rf bench's four runs at tt on the extraction) took 3 min 27 s of wall time while a faults run shared the machine, and `make pdr-sweep` (the model bench at the three corners, then the ten held runs for the I(V) plot) took 4 min 13 s (28.5 CPU-minutes), each on 8 cores.
+In a fresh clone of commit 679cb3c with an empty HOME, the README's first command (the pip install and `make typical`, which built the netlists, layouts and model and ran the rf bench's four runs at tt) took 3 min 21 s of wall time on 8 cores. `make pdr-sweep` (the model bench at the three corners, then the ten held runs for the I(V) plot) took 4 min 13 s (28.5 CPU-minutes) on commit 940f3dd and was not run again for this change.
 
 ## Sign-off
 
