@@ -9,7 +9,7 @@ and the core node (several picofarads each) took 2 to 3 ms after a 1 ms ramp. A 
 released early at a few percent of its current crawled the same way.
 
 Fix: the kick is pulled up by 300 um of gate-grounded channel, a real current of about
-0.2 nA at 0.6 V at ss, 0 C and 20 nA at 1.2 V at tt, and a 6 um by 6 um gate couples it
+0.27 nA at 0.5 V and 1.0 nA at 0.6 V at ss, 0 C and 20 nA at 1.2 V at tt, and a 6 um by 6 um gate couples it
 to VSTORE so that a fast ramp keeps it up. It is released only when VREF is up and an
 NMOS on the core node, about four times MN1, sinks more than the pull-up. READY waits in
 addition for a delay charged by a quarter of the core current, so a core still coming up
