@@ -92,7 +92,11 @@ below 1.1 V (``signoff sim signoff/harvester.toml startup --at temp=0,70``, ever
 and 70 C, on the sources of commit 9c53168). On a 1 s ramp VREF is within 2 % of
 its final value from 0.65 V (typical, 0.70 V at slow_cold). PGOOD rises when VSTORE crosses
 2.5 VREF (1.01 V after trim) and falls at 18/19 of that level, at or above 0.92 V over
-mismatch and temperature; the clamp sinks the excess above 3 VREF (1.21 V).
+mismatch and temperature; the clamp sinks the excess above 3 VREF (1.21 V). A load on
+VSTORE must stay off until PGOOD rises. With 50 kohm on VSTORE from 0 V at -10 dBm, VSTORE
+settles near or below the rising threshold, and PGOOD may never rise. With the load
+switched on by PGOOD, VSTORE can settle below the falling threshold, so that PGOOD cycles
+and the load runs in bursts. At 915 MHz and -10 dBm this fails at fast_hot.
 
 The trim code for a lot is the one whose VREF, on that lot's process at 27 C, puts the
 rising threshold nearest 1.01 V. The simulated corners trim to code 4 (tt), 3 (ss) and
@@ -853,7 +857,7 @@ From the model bench of `signoff run signoff/harvester.toml` (signoff 1.6c, verd
 .. end of model
 
 The line is fitted between 0.8 and 1.0 V. Above 1.0 V the transistors' current falls
-faster than the line, so the model overstates the current at 1.2 V (by about a fifth at
+faster than the line, so the model overstates the current at 1.2 V (by about a third at
 -10 dBm, tt) and should not be used above 1.2 V. Below -14 dBm the power laws are
 extrapolated, and the rectifier there delivers a few microamperes at most. The time to
 charge 1 uF is the model's alone, up to the trimmed rising threshold of 1.01 V, without
@@ -883,7 +887,8 @@ run gives no finite value is recorded as failed.
 
 The stretch row pdr_model asks for at least 15 % from -14 to -4 dBm at 1.0 V. The model
 misses it at the low end at every corner, because the rectifier's output collapses below
-about -13 dBm (3 to 7 % at -14 dBm), and holds it from -12 dBm up.
+about -13 dBm (3 to 7 % at -14 dBm), and holds it from -12 dBm up at tt and from -11 dBm
+up at slow_cold and fast_hot.
 
 Absolute maximum ratings
 ------------------------
