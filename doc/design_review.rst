@@ -256,11 +256,10 @@ off. These findings belong mostly to work that is not built yet; each row says s
        0.9 V, so VSTORE settles near 0.81 V and PGOOD cycles every 14 ms on 1 uF. A row
        of one rise and no fall fails there although the specification's level is met.
      - serious
-     - One rise and no fall held at -10 dBm at 915 MHz at tt and slow_cold; at fast_hot
-       one rise and no fall fail, because with the load switched on by PGOOD VSTORE can
-       settle below the falling threshold and PGOOD cycles (Operation section of the
-       datasheet). One rise and no fall at the lowest power that sustains the load at
-       2.45 GHz; clean bursts with their period at -10 dBm, 2.45 GHz.
+     - One rise and no fall held at -10 dBm, 915 MHz, at tt and slow_cold; at fast_hot
+       they fail (Operation section of the datasheet). One rise and no fall at the lowest
+       power that sustains the load at 2.45 GHz; clean bursts with their period at
+       -10 dBm, 2.45 GHz.
      - coldstart bench on the rectifier's model at every corner. Not run: the bench is
        not built yet (pending list).
    * - DR18
