@@ -657,9 +657,9 @@ The row clamp_6dbm shows the shunt's capacity, not the clamp's regulation. Its r
 holds VSTORE at 1.32 V, where the held source supplies 758 to 869 uA to the shunt and
 the 50 kohm load against the rectifier's tens of microamperes at -6 dBm, so once released
 VSTORE falls by 635 to 739 mV into the bench's 100 pF (the rf runs at -6 dBm of the
-sign-off run named above the table, at the three corners). The clamp's regulation under overdrive is
-to be shown by a cold start on the rectifier's model with a real reservoir, which is not
-built yet.
+sign-off run named above the table, at the three corners). The clamp's regulation under
+overdrive is to be shown by a cold start on the rectifier's model with a real reservoir,
+which is not built yet.
 
 Power terms
 -----------

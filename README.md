@@ -183,7 +183,7 @@ ngspice analysis seconds of `signoff run signoff/harvester.toml` (signoff 1.6c, 
 
 Of the rf runs in that table, the two at tt, -10 dBm took 353.6 s (915 MHz, 483 cycles) and 550.0 s (2.45 GHz, 790 cycles), eight runs sharing the machine; every rf run stands over the plan's 120 s in the pending list. The model bench took 2327.5 to 2358.0 s of ngspice analysis a corner (117.3 core-minutes for the three, against the plan's 24): at tt its twelve held fit runs took 1742 s together, the whole chain's rf run 590 s, and the rest run, the model's chain run and the charge runs 17 s. The whole `.ci/run` of commit 7bd3fc0 on a clean clone with an empty HOME, `make check` included, took 51 min 57 s of wall time on 8 cores, against the plan's 30 minutes (pending list); in it the harvester's two planted faults took 1177 s of ngspice analysis. The same benches took 151.9 core-minutes and 23 min 20 s of wall time in the clean-clone run of commit 9c53168, and no bench, netlist, layout or model source changed between the two commits, so the machine's cores, not the design, account for the difference.
 
-In a fresh clone of commit 7bd3fc0 with an empty HOME, the README's first command (the pip install and `make typical`, which built the netlists, layouts and model and ran the rf bench's four runs at tt) took 6 min 34 s of wall time on 8 cores. `make pdr-sweep` (the model bench at the three corners, then the ten held runs for the I(V) plot) took 4 min 13 s (28.5 CPU-minutes) on commit 940f3dd and was not run again; the fitted model of the clean-clone run of commit 7bd3fc0 gives every point of its record within 0.001 percentage points, and the held runs at 1.0 and 1.2 V, -10 dBm, 915 MHz, tt give the same 21.35 and 16.10 uA (`signoff sim signoff/rectifier.toml held --corner tt --at freq=915e6 --at vstore=1.0,1.2` on commit 7bd3fc0).
+In a fresh clone of commit 7bd3fc0 with an empty HOME, the README's first command (the pip install and `make typical`, which built the netlists, layouts and model and ran the rf bench's four runs at tt) took 6 min 34 s of wall time on 8 cores. `make pdr-sweep` (the model bench at the three corners, then the ten held runs for the I(V) plot) took 4 min 13 s (28.5 CPU-minutes) on commit 940f3dd and was not run again; the fitted model of the clean-clone run of commit 7bd3fc0 gives every point of its record within 0.001 percentage points.
 
 ## Sign-off
 
